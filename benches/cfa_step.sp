@@ -1,0 +1,27 @@
+* One CC-CFA as a unity-gain amplifier
+Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+
+* Bias at the top code, the widest loop bandwidth
+XBIAS vdd 0 iref ia1 ia2 ivcm ptat_bias
+XDAC vdd 0 iref vdd vdd vdd vdd ib1 ib2 tune_dac
+XVCM vdd 0 ivcm vcm vcm_ref
+Vib2 vdd ib2 dc 0
+Via2 vdd ia2 dc 0
+
+* Follower with x tied to w and z on the integrator capacitor it sees in the filter
+XCFA vdd 0 y w z w ib1 ia1 cccfa
+XCZ z 0 cap_cmim w=49.2u l=49.2u
+Ecm cm 0 vcm 0 1
+Vstep src cm pwl(0 0 14u 0 14.001u 20m)
+Rs src y 1k
+RL w cm 10k
+CL w cm 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(w) v(cm)
+tran 1n 16u 13.8u
+wrdata cfa_step.txt v(w) v(cm)
+.endc
+.end

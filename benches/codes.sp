@@ -1,0 +1,27 @@
+* Elltune tuning codes
+.include spice/elltune.spice
+.include benches/fixture.inc
+Vdd vdd 0 {vdd}
+Vsig src cm dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(cm) v(vcm) v(in)
+
+* Sweep every code
+* The bias current is read from the operating point, so the post check can refuse a dead bias.
+let i = 0
+while i < 16
+  alterparam code = $&const.i
+  reset
+  op
+  let ibu = 1e6*@n.xdut.xcfa2.xmpb.nsg13_hv_pmos[ids]
+  set n = $&const.i
+  echo "ib_code{$n}_ua = $&ibu"
+  ac dec 200 3e5 4e7
+  wrdata codes_{$n}.txt v(out) v(cm) v(vcm) v(in)
+  let const.i = const.i + 1
+end
+.endc
+.end

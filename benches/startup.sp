@@ -1,0 +1,21 @@
+* Elltune start-up from a slow supply ramp
+.include spice/elltune.spice
+.include benches/fixture.inc
+Vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd})
+Vsig src cm dc 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Read the bias at the operating point for reference
+op
+let ib_op = 1e6*@n.xdut.xcfa2.xmpb.nsg13_hv_pmos[ids]
+echo "ib_op_ua = $&ib_op"
+
+* Ramp the supply over 1 ms at the top code
+save @n.xdut.xcfa2.xmpb.nsg13_hv_pmos[ids] v(out) v(vcm)
+tran 50n 1.1m 0 50n
+wrdata startup.txt @n.xdut.xcfa2.xmpb.nsg13_hv_pmos[ids] v(out) v(vcm)
+.endc
+.end

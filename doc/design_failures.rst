@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures name the run that
+showed them.
+
+npn collectors above 1.5 V during power-up
+------------------------------------------
+
+The soa bench at tt found 2.09 V, then 2.50 V, across the z and x sinks (Q2, QZ) and 9,996 SOA warnings, in the
+1 us ramp and in the 1 ms ramp up to about 2.2 V of supply. While vcm is still low the conveyor loops cannot close,
+so the z and x nodes float towards vdd and the sinks see the whole node voltage. Q1 and Qy met the same problem
+from the other side, with a fixed collector level and an emitter still near 0 V.
+
+Fix: the collector level vk1 is now built on a follower of y (Qg down, QC up, then a PTAT drop), so every npn
+collector rides on the input level. The x and z sinks sit under nMOS cascodes gated from vk1, so x and z can float
+without any npn seeing it. The same bench then gave 1.36 V and no warning at tt.
+
+Slow common-mode start
+----------------------
+
+With a 1.19 Mohm, 12.7 pF output filter, vcm_ref took over 100 us to settle after power-up, longer than any
+transient bench waits. The noise bench at fast_hot gave 208.6 uVrms with that filter and 208.8 uVrms with 50 kohm,
+so the filter resistor was cut to 50 kohm and vcm now settles in a few microseconds.
+
+Output noise at fast_hot
+------------------------
+
+The noise bench at fast_hot gives about 209 uVrms against 200. RC-filtering the conveyor's IB gate line (300 kohm,
+2 pF) changed it by less than 0.1 uVrms, so the bias lines are not the cause. The noise comes from the loop and
+z-mirror devices themselves. The row stays in the pending list with its figure.
+
+Mismatch far above the plan's budget
+------------------------------------
+
+Ten mismatch samples of the codes bench at tt gave Q from 1.36 to 1.82 and peak gain from 1.3 to 5.8 dB. The kit's
+npn13G2 mismatch model draws the emitter area with a 10% sigma for every device, whatever its size, and the z
+mirrors use 1 um^2 pMOS in moderate inversion to keep their pole above 30 f0 (sigma Vt about 4.5 mV each). Alpha and
+Rx each spread by several percent, against the plan's 3 to 4% for alpha. The q_high_mismatch and q_low_mismatch
+rows stay in the pending list with their figures.
+
+Drift bench measured nothing
+----------------------------
+
+The first drift bench reported under 0.3% change with an ideal, temperature-independent bias, where about 16% was
+expected. ngspice's reset restores the deck's temperature, so the reference sweep ran at the corner temperature.
+The bench now sets the temperature and supply after every reset, and the same stand-in then showed -16.4% at 85 C.

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second reading of the plan followed. Each finding below
+names the failing case, its severity, the fix that the design carries and the test or run that covers it. Rows are
+named in the sign-off configuration (``signoff/elltune.toml`` and the locked limits it includes).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 33 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow_cold, code 15 and 3.0 V a loop with four stacked junctions needs 3.04 V before any current source.
+     - blocks the design
+     - Only Q1 stacks between x and its collector cascode. The second junction of the source half (Qy) sits on the
+       y side and carries a mirrored copy of I1, and the sink half is a translinear inverter to vss, so no branch
+       holds more than two junctions. vcm is a fixed 1.15 V reference. The stack table is in the stack budget.
+     - stack bench at slow_cold and fast_hot; codes (f0_highest, q_low, q_high) and drift at every corner
+   * - R2
+     - z mirrors sized for 1% alpha put their pole near 5 f0, and Q rises to 2 to 4.
+     - blocks the design
+     - z mirrors use 2 um by 0.5 um sg13_hv pMOS units and single npn13G2 units. The alpha pole is 264 MHz at
+       tt and code 15 (31 f0). First-order Q is set near 1.30 with C1/C2 = 0.83.
+     - q_low, q_high, q_low_mismatch, q_high_mismatch, cfa_overshoot
+   * - R3
+     - The one-junction law gives HD3 near -33 dBc with 16 mV across x at -20 C.
+     - blocks the design at -20 C
+     - The two-junction law 4 IB sinh(v/2VT) is kept, realised by the mirrored copy of I1 through Qy and by the
+       inverter I2 = (2 IB)^2 / I1.
+     - thd and thd_stretch at every corner
+   * - R4
+     - The DAC law gave 1.886 uA at code 15 and 6.81 MHz at slow_cold.
+     - costs f0_highest
+     - IB = Ilsb (6.8 + code) with Ilsb = 0.091 iref, centred from simulated corner values.
+     - f0_lowest, f0_highest, code_step at every corner
+   * - R5
+     - Signal current through the vcm pin enters the transfer function (Q 0.95, f0 off by 7.5%).
+     - costs q_low and gain_typical
+     - vcm feeds only y1. Every bench returns source and load to an ideal copy of vcm.
+     - vcm_isolation (v(vcm)/v(in) at f0 at most 1%)
+   * - R6
+     - With unfiltered bias the output noise sums to about 205 uVrms at fast_hot.
+     - costs the noise row
+     - Bias lines are RC-filtered below 0.5 MHz and bias mirrors are degenerated with rppd in the bias blocks.
+     - noise at every corner
+   * - R7
+     - A PTAT npn under a cascoded pMOS mirror sees 1.68 V Vce at 3.6 V.
+     - costs margin, invisible to the locked rows
+     - Every npn collector is diode-connected or fed from an nMOS cascode or follower whose gate is a
+       vss-referred Vbe plus a PTAT drop, so no Vce follows vdd.
+     - npn_vce (soa bench, every corner), with the count of ngspice SOA warnings
+   * - R8
+     - A 1 ms ramp at a 1 ns step ceiling takes 3 to 18 minutes a run.
+     - costs CI time
+     - startup and soa use a 50 ns ceiling. Other transients use a 10 us ramp and save only the measuring window.
+     - CI wall time and the bench times in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 33 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The tuning window leaves about 2% margin at each end, and the plan's alpha sigma of 3 to 4% gives an f0 sigma
+       of 2 to 3%, so about one die in five misses f0_highest at slow_cold or f0_lowest at fast_hot.
+     - costs yield
+     - Held open. The first cut has the plan's small z mirrors, and the kit's npn13G2 mismatch model draws 10%
+       of Is for every device whatever its size, so sigma f0 is larger than the plan assumed.
+     - f0_lowest_mismatch (fast_hot) and f0_highest_mismatch (slow_cold), 10 samples each
+   * - S2
+     - A bias stuck at a fraction of its value after the slow ramp passes startup_bias (0.1 uA) and
+       startup_settling, which compares the bias with its own final value.
+     - hides a start-up fault
+     - The startup bench compares the bias after the 1 ms ramp with the operating point at the same corner and
+       checks that the output has settled to vcm.
+     - startup_bias_level (within 5%), startup_output (at most 10 mV)
+   * - S3
+     - Nothing makes the binding rows run on the extracted core, so a layout that lowers the z-mirror pole can lift
+       Q past 1.62 with every schematic row met.
+     - hides a layout fault
+     - Not built yet. Once the core is drawn, cccfa gets its layout key in the sign-off configuration, every
+       whole-filter bench instantiates the extracted netlist twice and fails if it is missing, and the core gets its
+       own configuration of kind analog.
+     - listed in the pending file until the core is drawn

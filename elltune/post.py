@@ -1,0 +1,164 @@
+"""Bench post-processing: turns a bench's raw results into figures."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from elltune import measure
+from elltune.spicedata import read_wrdata
+
+CODES = 16
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("post: SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def log_values(folder, pattern):
+    """Return the numbers that the deck printed under names matching pattern."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"post: {log} is missing")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = re.match(rf"^\s*({pattern})\s*=\s*(\S+)\s*$", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise SystemExit(f"post: {name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def difference(data, node, reference="v(cm)"):
+    return data[node] - data[reference]
+
+
+def codes(args):
+    folder = run_dir()
+
+    # Refuse a dead or disordered bias before trusting the AC results
+    bias = log_values(folder, r"ib_code\d+_ua")
+    currents = [bias.get(f"ib_code{code}_ua") for code in range(CODES)]
+    if None in currents:
+        raise SystemExit("post: the deck did not print the bias current of every code")
+    if currents[0] < 0.2 or np.any(np.diff(currents) <= 0):
+        raise SystemExit(f"post: conveyor bias is dead or not monotonic: {currents}")
+
+    # Reduce each code's response
+    peaks, vcm_ratio = [], []
+    for code in range(CODES):
+        data = read_wrdata(folder / f"codes_{code}.txt")
+        response = difference(data, "v(out)")
+        peak = measure.bandpass_peak(data["frequency"], response)
+        peaks.append(peak)
+        index = int(np.argmin(np.abs(np.log(data["frequency"] / peak.f0))))
+        vcm_ratio.append(abs(data["v(vcm)"][index] / data["v(in)"][index]))
+
+    figures = measure.code_figures([p.f0 for p in peaks], [p.gain_db for p in peaks],
+                                   [p.q for p in peaks])
+    nominal = figures.nominal_code
+    emit("f0_lowest_mhz", figures.f0_lowest / 1e6)
+    emit("f0_highest_mhz", figures.f0_highest / 1e6)
+    emit("step_max_pct", figures.step_max_pct)
+    emit("q_min", figures.q_min)
+    emit("q_max", figures.q_max)
+    emit("nominal_code", nominal)
+    emit("f0_nominal_mhz", figures.f0_nominal / 1e6)
+    emit("q_nominal", peaks[nominal].q)
+    emit("gain_db", figures.gain_nominal_db)
+    emit("gain_dev_db", figures.gain_nominal_db - args.design_gain_db)
+    emit("vcm_ratio_pct", 100 * vcm_ratio[nominal])
+    emit("ib_top_ua", currents[-1])
+
+
+def drift(args):
+    folder = run_dir()
+    changes = []
+    for code in (0, 6, 15):
+        f0 = {}
+        for case in ("ref", "run"):
+            data = read_wrdata(folder / f"drift_{case}_{code}.txt")
+            f0[case] = measure.bandpass_peak(data["frequency"], difference(data, "v(out)")).f0
+        change = 100 * (f0["run"] / f0["ref"] - 1)
+        print(f"code {code}: f0 {f0['ref'] / 1e6:.4f} MHz at 27 C, 3.3 V; {change:+.2f}% here")
+        changes.append(change)
+    emit("f0_drift_pct", measure.worst(changes, low=-5, high=5))
+
+
+def thd(args):
+    data = read_wrdata(run_dir() / "thd.txt")
+    emit("thd_db", measure.thd_db(data["time"], difference(data, "v(out)"), 5e6))
+
+
+def tran(args):
+    data = read_wrdata(run_dir() / "tran.txt")
+    emit("rejection_db", measure.rejection_db(data["time"], difference(data, "v(out)"), 5e6, 1.25e6))
+
+
+def step(args):
+    data = read_wrdata(run_dir() / "step.txt")
+    emit("residual_pct", measure.step_residual_pct(data["time"], difference(data, "v(out)"), 14e-6))
+
+
+def cfa_step(args):
+    data = read_wrdata(run_dir() / "cfa_step.txt")
+    emit("overshoot_pct", measure.overshoot_pct(data["time"], difference(data, "v(w)"), 14e-6, 16e-6))
+
+
+def startup(args):
+    folder = run_dir()
+    data = read_wrdata(folder / "startup.txt")
+    op = log_values(folder, "ib_op_ua").get("ib_op_ua")
+    if op is None:
+        raise SystemExit("post: the deck did not print ib_op_ua")
+    time = data["time"]
+    current = 1e6 * data["@n.xdut.xcfa2.xmpb.nsg13_hv_pmos[ids]"]
+    ramp_end = 1e-3
+    emit("ib_ua", current[-1])
+    emit("settle_us", 1e6 * measure.settle_time(time, current, ramp_end, 0.02))
+    emit("ib_error_pct", 100 * (current[-1] / op - 1))
+    emit("out_offset_mv", 1000 * abs(data["v(out)"][-1] - data["v(vcm)"][-1]))
+
+
+def tune(args):
+    data = read_wrdata(run_dir() / "tune.txt")
+    peak = measure.bandpass_peak(data["frequency"], difference(data, "v(out)"))
+    emit("f0_mhz", peak.f0 / 1e6)
+    emit("q", peak.q)
+    emit("gain_db", peak.gain_db)
+
+
+def soa(args):
+    log = run_dir() / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"post: {log} is missing")
+    warnings = sum("has exceeded" in line for line in log.read_text(errors="replace").splitlines())
+    emit("soa_warnings", warnings)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="bench", required=True)
+    codes_parser = commands.add_parser("codes")
+    codes_parser.add_argument("--design-gain-db", type=float, required=True)
+    for name in ("drift", "thd", "tran", "step", "cfa_step", "startup", "soa", "tune"):
+        commands.add_parser(name)
+    args = parser.parse_args(argv)
+    print(f"post: {args.bench} in {os.environ.get('SIGNOFF_DIR')}", file=sys.stderr)
+    globals()[args.bench](args)
+
+
+if __name__ == "__main__":
+    main()

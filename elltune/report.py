@@ -1,0 +1,86 @@
+"""Summaries for make typ and make tune."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from elltune import measure
+from elltune.spicedata import read_wrdata
+
+
+def check_code(text):
+    """Return the code as an integer, or exit with a message naming the allowed range."""
+    if not re.fullmatch(r"\s*\d+\s*", text or ""):
+        raise SystemExit(f"tune: CODE must be a whole number from 0 to 15, not '{text}' (make tune CODE=9)")
+    code = int(text)
+    if not 0 <= code <= 15:
+        raise SystemExit(f"tune: CODE {code} is outside 0 to 15")
+    return code
+
+
+def figures_from_log(path, bench):
+    """Read the 'name=value' figures that signoff sim printed for one bench at tt."""
+    text = Path(path).read_text()
+    match = re.search(rf"^{bench} tt: (.*)$", text, re.M)
+    if not match:
+        raise SystemExit(f"report: {path} holds no figures of the {bench} bench at tt")
+    figures = {}
+    for item in match.group(1).split(", "):
+        name, _, value = item.partition("=")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise SystemExit(f"report: cannot read '{item}' in {path}")
+    return figures
+
+
+def typ(codes_log, thd_log):
+    codes = figures_from_log(codes_log, "codes")
+    thd = figures_from_log(thd_log, "thd")
+    rows = [
+        ("nominal code", codes["nominal_code"], ""),
+        ("f0", codes["f0_nominal_mhz"], "MHz"),
+        ("Q", codes["q_nominal"], ""),
+        ("peak gain", codes["gain_db"], "dB"),
+        ("THD, 20 mVpp at 5 MHz", thd["thd_db"], "dBc"),
+    ]
+    print("Elltune at tt (27 C, 3.3 V), schematic")
+    for name, value, unit in rows:
+        print(f"  {name:24s} {value:10.4g} {unit}")
+
+
+def tune(folder):
+    runs = sorted(Path(folder).glob("tune/*/tune.txt"))
+    if len(runs) != 1:
+        raise SystemExit(f"tune: expected one tune.txt below {folder}, found {len(runs)}")
+    data = read_wrdata(runs[0])
+    frequency = data["frequency"]
+    response = data["v(out)"] - data["v(cm)"]
+    peak = measure.bandpass_peak(frequency, response)
+    print(f"f0 = {peak.f0 / 1e6:.4f} MHz, Q = {peak.q:.3f}, peak gain = {peak.gain_db:.2f} dB")
+    print(f"{'frequency (MHz)':>16s} {'gain (dB)':>10s} {'phase (deg)':>12s}")
+    for f in np.geomspace(0.5e6, 50e6, 21):
+        index = int(np.argmin(np.abs(np.log(frequency / f))))
+        value = response[index]
+        print(f"{frequency[index] / 1e6:16.3f} {20 * np.log10(abs(value)):10.2f} {np.degrees(np.angle(value)):12.1f}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        raise SystemExit("usage: python3 -m elltune.report typ|check-code|tune ...")
+    command, rest = argv[0], argv[1:]
+    if command == "check-code" and len(rest) == 1:
+        print(f"tune: code {check_code(rest[0])}")
+    elif command == "typ" and len(rest) == 2:
+        typ(*rest)
+    elif command == "tune" and len(rest) == 1:
+        tune(rest[0])
+    else:
+        raise SystemExit(f"report: cannot run '{' '.join(argv)}'")
+
+
+if __name__ == "__main__":
+    main()
