@@ -12,16 +12,20 @@ Via2 vdd ia2 dc 0
 XCFA vdd 0 y w z w ib1 ia1 cccfa
 XCZ z 0 cap_cmim w=49.2u l=49.2u
 Ecm cm 0 vcm 0 1
-Vstep src cm pwl(0 0 14u 0 14.001u 20m)
+Vstep src cm pwl(0 0 24u 0 24.001u 20m)
 Rs src y 1k
 RL w cm 10k
 CL w cm 2p
+
+* Force 1 ns steps in the measuring window only
+Vtick tick 0 pwl(0 0 23.8u 0 23.8005u 1m 23.801u 0 r=23.8u)
+Rtick tick 0 1k
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(w) v(cm)
-tran 1n 16u 13.8u
+tran 1n 26u 23.8u 20n
 wrdata cfa_step.txt v(w) v(cm)
 .endc
 .end

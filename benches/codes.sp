@@ -19,7 +19,7 @@ while i < 16
   let ibu = 1e6*@n.xdut.xcfa2.xmpb.nsg13_hv_pmos[ids]
   set n = $&const.i
   echo "ib_code{$n}_ua = $&ibu"
-  ac dec 200 3e5 4e7
+  ac dec 60 8e5 3e7
   wrdata codes_{$n}.txt v(out) v(cm) v(vcm) v(in)
   let const.i = const.i + 1
 end

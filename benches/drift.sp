@@ -13,7 +13,7 @@ let vcorner = @vdd[dc]
 set vcorner = "$&vcorner"
 
 * Sweep codes 0, nominal and 15 at 27 C and 3.3 V, then at this run's temperature and supply
-* Code 6 is the code nearest 5 MHz at the typical corner. reset restores the deck's temperature, so the
+* Code 5 is the code nearest 5 MHz at the typical corner. reset restores the deck's temperature, so the
 * temperature and supply are set again after it.
 foreach pass 0 1
   if $pass = 0
@@ -25,12 +25,12 @@ foreach pass 0 1
     set tnow = $tcorner
     set vnow = $vcorner
   end
-  foreach c 0 6 15
+  foreach c 0 5 15
     alterparam code = $c
     reset
     option temp=$tnow
     alter vdd dc = $vnow
-    ac dec 400 1e6 2e7
+    ac dec 100 1e6 2e7
     wrdata drift_{$case}_{$c}.txt v(out) v(cm)
   end
 end

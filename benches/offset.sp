@@ -5,8 +5,8 @@ Vdd vdd 0 {vdd}
 Vsig src cm dc 0
 
 .control
-* Read the untrimmed output against vcm at code 6, the nominal code
-alterparam code = 6
+* Read the untrimmed output against vcm at code 5, the nominal code
+alterparam code = 5
 reset
 op
 let offset = 1000*(v(out)-v(vcm))

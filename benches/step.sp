@@ -2,7 +2,11 @@
 .include spice/elltune.spice
 .include benches/fixture.inc
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-Vsig src cm dc 0 ac 1 pwl(0 0 14u 0 14.001u 20m)
+Vsig src cm dc 0 ac 1 pwl(0 0 24u 0 24.001u 20m)
+
+* Force 1 ns steps in the measuring window only
+Vtick tick 0 pwl(0 0 23.8u 0 23.8005u 1m 23.801u 0 r=23.8u)
+Rtick tick 0 1k
 
 .control
 set wr_singlescale
@@ -29,8 +33,8 @@ alterparam code = $&const.best
 reset
 echo "code = $&const.best"
 
-* Power up, then a 20 mV input step at 14 us
-tran 1n 16.2u 13.8u
+* Power up, then a 20 mV input step at 24 us
+tran 1n 26.2u 23.8u 20n
 wrdata step.txt v(out) v(cm)
 .endc
 .end

@@ -8,8 +8,8 @@ Vsig src cm dc 0
 save i(vdd)
 
 * Power up at the top code, then average the supply current
-tran 10n 20u
-meas tran idd_avg avg i(vdd) from=15u to=20u
+tran 10n 30u
+meas tran idd_avg avg i(vdd) from=25u to=30u
 let idd = -1000*idd_avg
 echo "idd_ma = $&idd"
 .endc

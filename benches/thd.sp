@@ -2,7 +2,11 @@
 .include spice/elltune.spice
 .include benches/fixture.inc
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-Vsig src cm dc 0 ac 1 sin(0 10m 5meg 12u)
+Vsig src cm dc 0 ac 1 sin(0 10m 5meg 20u)
+
+* Force 1 ns steps in the measuring window only
+Vtick tick 0 pwl(0 0 24u 0 24.0005u 1m 24.001u 0 r=24u)
+Rtick tick 0 1k
 
 .control
 set wr_singlescale
@@ -29,8 +33,8 @@ alterparam code = $&const.best
 reset
 echo "code = $&const.best"
 
-* Power up, then 20 mVpp at 5 MHz
-tran 1n 18u 13u
+* Power up, let the bias settle, then 20 mVpp at 5 MHz
+tran 1n 28u 24u 20n
 wrdata thd.txt v(out) v(cm)
 .endc
 .end

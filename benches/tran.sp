@@ -2,8 +2,12 @@
 .include spice/elltune.spice
 .include benches/fixture.inc
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-Vpass src mid dc 0 ac 1 sin(0 5m 5meg 12u)
-Vstop mid cm dc 0 sin(0 5m 1.25meg 12u)
+Vpass src mid dc 0 ac 1 sin(0 5m 5meg 20u)
+Vstop mid cm dc 0 sin(0 5m 1.25meg 20u)
+
+* Force 1 ns steps in the measuring window only
+Vtick tick 0 pwl(0 0 24u 0 24.0005u 1m 24.001u 0 r=24u)
+Rtick tick 0 1k
 
 .control
 set wr_singlescale
@@ -31,7 +35,7 @@ reset
 echo "code = $&const.best"
 
 * Power up, then both tones together
-tran 1n 18u 13u
+tran 1n 28u 24u 20n
 wrdata tran.txt v(out) v(cm)
 .endc
 .end

@@ -86,7 +86,7 @@ def codes(args):
 def drift(args):
     folder = run_dir()
     changes = []
-    for code in (0, 6, 15):
+    for code in (0, 5, 15):
         f0 = {}
         for case in ("ref", "run"):
             data = read_wrdata(folder / f"drift_{case}_{code}.txt")
@@ -109,12 +109,12 @@ def tran(args):
 
 def step(args):
     data = read_wrdata(run_dir() / "step.txt")
-    emit("residual_pct", measure.step_residual_pct(data["time"], difference(data, "v(out)"), 14e-6))
+    emit("residual_pct", measure.step_residual_pct(data["time"], difference(data, "v(out)"), 24e-6))
 
 
 def cfa_step(args):
     data = read_wrdata(run_dir() / "cfa_step.txt")
-    emit("overshoot_pct", measure.overshoot_pct(data["time"], difference(data, "v(w)"), 14e-6, 16e-6))
+    emit("overshoot_pct", measure.overshoot_pct(data["time"], difference(data, "v(w)"), 24e-6, 26e-6))
 
 
 def startup(args):

@@ -15,8 +15,8 @@ XQ2E vdd vdd e2 vss npn13G2 Nx=1 selft=0
 XQ2F vdd vdd e2 vss npn13G2 Nx=1 selft=0
 XQ2G vdd vdd e2 vss npn13G2 Nx=1 selft=0
 XQ2H vdd vdd e2 vss npn13G2 Nx=1 selft=0
-* Sets 2 uA a branch at 27 C. The length is trimmed for iref = 1.00 uA at tt.
-XRPTAT e2 s2 vss rppd w=1u l=107.28u
+* Sets 2.15 uA a branch at 27 C, trimmed so the 16 codes span 3.5 to 7 MHz at fast_hot and slow_cold.
+XRPTAT e2 s2 vss rppd w=1u l=99.8u
 
 * Matched pMOS pair
 * Each half is a self-cascode in its own well, tied to its source. The 50 um2 upper device sets the match

@@ -21,10 +21,8 @@ xvbe base base vss vss npn13G2 selft=0 ; self-heating at 2 uA is millikelvin, an
 xcap_core core vss cap_cmim w=37u l=37u ; 2 pF, first pole near 0.35 MHz
 
 * Filter the output
-* The resistor is large because only its noise current reaches the output caps.
-* The y-input base current drops up to 24 mV across it at 20 nA.
+* The y-input base current drops about 1 mV across the resistor.
 xfilter_out core vcm vss rppd w=0.5u l=48u b=1 ; 50 kohm, settles in microseconds after power-up
-xcap_out1 vcm vss cap_cmim w=65u l=65u ; 6.3 pF, two caps because one side stops at 75 um
-xcap_out2 vcm vss cap_cmim w=65u l=65u ; 6.3 pF
+xcap_out vcm vss cap_cmim w=37u l=37u ; 2 pF, so ivcm charges both caps within a few microseconds of power-up
 
 .ends vcm_ref
