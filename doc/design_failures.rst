@@ -14,7 +14,9 @@ from the other side, with a fixed collector level and an emitter still near 0 V.
 
 Fix: the collector level vk1 is now built on a follower of y (Qg down, QC up, then a PTAT drop), so every npn
 collector rides on the input level. The x and z sinks sit under nMOS cascodes gated from vk1, so x and z can float
-without any npn seeing it. The same bench then gave 1.36 V and no warning at tt.
+without any npn seeing it. The same bench then gave 1.36 V and no warning at tt, and 1.32 to 1.38 V at the three
+corners. After the bias trim and the faster vcm start below, the CI run of commit 0471bc3 found 1.55 to 1.72 V on
+the buffer input follower Qa of CFA1 during the 1 us ramp. That case is open and listed.
 
 Slow common-mode start
 ----------------------
@@ -45,3 +47,20 @@ Drift bench measured nothing
 The first drift bench reported under 0.3% change with an ideal, temperature-independent bias, where about 16% was
 expected. ngspice's reset restores the deck's temperature, so the reference sweep ran at the corner temperature.
 The bench now sets the temperature and supply after every reset, and the same stand-in then showed -16.4% at 85 C.
+
+Operating point of the whole filter
+-----------------------------------
+
+With the PTAT bias block in place, ngspice's operating point failed Newton, gmin and source stepping at slow_cold and
+tt, and its transient fallback landed in the zero-current state. Each block converged alone, and the filter with an
+ideal bias converged too. The singular-matrix reports named nodes between rppd resistors in series, so every such
+chain was replaced by one bent rppd (the b parameter), after which tt, slow_cold and fast_hot converged. In the CI
+run of commit 0471bc3 slow_cold still lost the operating point at several codes and at -20 C and 3.0 V in the
+drift bench. The codes bench refuses a run whose bias is dead, so those rows are listed as not measured.
+
+Bias settles after the transient window
+---------------------------------------
+
+The first transient benches measured from 12 us, 2 us after a 10 us ramp, and gave THD of -6.8 dBc at tt. vcm was
+still rising at 18 us because the 2 uA ivcm charged 14.7 pF in vcm_ref. The output capacitor was cut to 2 pF and
+the measuring windows moved to 24 us. THD at tt became -41.4 dBc.

@@ -90,7 +90,8 @@ The tightest margins are at slow_cold: the cascode above Q1 keeps 0.59 V, the nM
 npn13G2 Vce
 -----------
 
-Every npn13G2 Vce in the whole filter is at most 1.5 V at every corner, over a 1 us ramp with a 30 us hold and over a
-1 ms ramp. The soa bench checks this (row npn_vce) and prints the count of ngspice SOA warnings beside it. The
-largest steady-state Vce belongs to the followers on vrail with their emitters one Vbe below vcm (Qy and Qa, 1.15 and 1.18 V at
-slow_cold).
+In steady state every npn13G2 Vce stays well under 1.5 V at every corner. The largest belong to the followers on
+vrail with their emitters one Vbe below vcm (Qy and Qa, 1.15 and 1.18 V at slow_cold). The soa bench (row npn_vce)
+also covers a 1 us ramp with a 30 us hold and a 1 ms ramp, and prints the count of ngspice SOA warnings beside the
+figure. In the CI run of commit 0471bc3 the buffer input follower Qa of CFA1 reached 1.72 V at fast_hot, 1.63 V at
+tt and 1.55 V at slow_cold for about a microsecond during the 1 us ramp, so that row is still open.
