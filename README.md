@@ -43,7 +43,7 @@ estimated wire loads. A dash is a run that gave no figure, with its reason in `s
 | f0_highest (code 15) | at least 7 MHz | 8.58 | - | 10.48 | pending |
 | code_step | at most 15% | 14.24 | - | 14.19 | pending |
 | q_low, q_high | 1.1985 to 1.6215 | 1.472 to 1.481 | - | 1.482 to 1.494 | pending |
-| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | 1.327 to 1.623 | | | low met, high pending |
+| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | q_min at least 1.318, q_max up to 1.623 | | | low met, high pending |
 | f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.04 to +0.39 | -1.24 to +0.56 | -0.93 to +0.29 | pending (2 runs lost) |
 | thd, 20 mVpp at 5 MHz | at most -36 dBc | -41.4 | -39.0 | -43.0 | met |
 | thd_stretch | at most -42 dBc | -41.4 | -39.0 | -43.0 | stretch, missed |
