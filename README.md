@@ -83,7 +83,7 @@ measurement scripts and tests.
 | vdd, vss | 3.0 to 3.6 V supply, ground |
 | in | input, driven from a source whose DC level equals vcm; the input is the x terminal of CFA2 (about Rx) |
 | out | output, DC at vcm; rated for 2 pF and 10 kohm to the common-mode level |
-| vcm | common-mode reference output (1.16 to 1.21 V); a reference, not a return path |
+| vcm | common-mode reference output (1.20 to 1.26 V); a reference, not a return path |
 | d3 to d0 | tuning code, static CMOS levels, d3 is the MSB |
 
 The driving stage returns its signal current through its own supply, never through vcm.
