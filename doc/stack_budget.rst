@@ -91,7 +91,7 @@ npn13G2 Vce
 -----------
 
 In steady state every npn13G2 Vce stays well under 1.5 V at every corner. The largest belong to the followers on
-vrail with their emitters one Vbe below vcm (Qy and Qa, 1.15 and 1.18 V at slow_cold). The soa bench (row npn_vce)
+vrail with their emitters one Vbe below vcm (Qy and Qa, 1.18 and 1.21 V at slow_cold). The soa bench (row npn_vce)
 also covers a 1 us ramp with a 30 us hold and a 1 ms ramp, and prints the count of ngspice SOA warnings beside the
 figure. In the CI run of commit 0471bc3 the buffer input follower Qa of CFA1 reached 1.72 V at fast_hot, 1.63 V at
 tt and 1.55 V at slow_cold for about a microsecond during the 1 us ramp, so that row is still open.
