@@ -1,4 +1,6 @@
 # Elltune
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/elltune.toml
 SIM := signoff sim $(CONFIG)
 
@@ -15,6 +17,7 @@ signoff: benches/soa.sp
 
 # Print f0, Q, peak gain and THD at the typical corner
 typ:
+	@mkdir -p build
 	$(SIM) codes --corner tt --samples 0 | tee build/typ_codes.log
 	$(SIM) thd --corner tt --samples 0 | tee build/typ_thd.log
 	python3 -m elltune.report typ build/typ_codes.log build/typ_thd.log
@@ -22,6 +25,7 @@ typ:
 # Print the frequency response at one code
 tune:
 	@python3 -m elltune.report check-code "$(CODE)"
+	@mkdir -p build
 	$(SIM) tune --corner tt --samples 0 --at code=$(CODE) | tee build/tune.log
 	python3 -m elltune.report tune build/signoff/elltune.sim.tune/spec
 

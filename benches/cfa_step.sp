@@ -24,6 +24,7 @@ Rtick tick 0 1k
 .control
 set wr_singlescale
 set wr_vecnames
+echo "step_time_us = 24"
 save v(w) v(cm)
 tran 1n 26u 23.8u 20n
 wrdata cfa_step.txt v(w) v(cm)

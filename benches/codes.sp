@@ -16,7 +16,7 @@ while i < 16
   alterparam code = $&const.i
   reset
   op
-  let ibu = 1e6*@n.xdut.xcfa2.xmpb.nsg13_hv_pmos[ids]
+  let ibu = 1e6*@n.xdut.xdac.xcasc2.nsg13_hv_nmos[ids]
   set n = $&const.i
   echo "ib_code{$n}_ua = $&ibu"
   ac dec 60 8e5 3e7

@@ -7,6 +7,7 @@ Vsig src cm dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
+echo "nominal_code = 5"
 save v(out) v(cm)
 set tcorner = $temp
 let vcorner = @vdd[dc]

@@ -5,6 +5,7 @@ Vdd vdd 0 {vdd}
 Vsig src cm dc 0
 
 .control
+echo "nominal_code = 5"
 * Read the untrimmed output against vcm at code 5, the nominal code
 alterparam code = 5
 reset

@@ -10,12 +10,12 @@ set wr_vecnames
 
 * Read the bias at the operating point for reference
 op
-let ib_op = 1e6*@n.xdut.xcfa2.xmpb.nsg13_hv_pmos[ids]
+let ib_op = 1e6*@n.xdut.xdac.xcasc2.nsg13_hv_nmos[ids]
 echo "ib_op_ua = $&ib_op"
 
 * Ramp the supply over 1 ms at the top code
-save @n.xdut.xcfa2.xmpb.nsg13_hv_pmos[ids] v(out) v(vcm)
+save @n.xdut.xdac.xcasc2.nsg13_hv_nmos[ids] v(out) v(vcm)
 tran 50n 1.1m 0 50n
-wrdata startup.txt @n.xdut.xcfa2.xmpb.nsg13_hv_pmos[ids] v(out) v(vcm)
+wrdata startup.txt @n.xdut.xdac.xcasc2.nsg13_hv_nmos[ids] v(out) v(vcm)
 .endc
 .end

@@ -8,30 +8,13 @@ Vsig src cm dc 0 ac 1 pwl(0 0 24u 0 24.001u 20m)
 Vtick tick 0 pwl(0 0 23.8u 0 23.8005u 1m 23.801u 0 r=23.8u)
 Rtick tick 0 1k
 
+.include benches/nearest.inc
+
 .control
 set wr_singlescale
 set wr_vecnames
+echo "step_time_us = 24"
 save v(out) v(cm)
-
-* Find the code nearest 5 MHz
-let best = 0
-let err = 1e9
-let i = 0
-while i < 16
-  alterparam code = $&const.i
-  reset
-  ac dec 100 3.5e6 7e6
-  meas ac fpk max_at vdb(out)
-  let e = abs(ln(fpk/5e6))
-  if e < const.err
-    let const.err = e
-    let const.best = const.i
-  end
-  let const.i = const.i + 1
-end
-alterparam code = $&const.best
-reset
-echo "code = $&const.best"
 
 * Power up, then a 20 mV input step at 24 us
 tran 1n 26.2u 23.8u 20n

@@ -54,9 +54,34 @@ Operating point of the whole filter
 With the PTAT bias block in place, ngspice's operating point failed Newton, gmin and source stepping at slow_cold and
 tt, and its transient fallback landed in the zero-current state. Each block converged alone, and the filter with an
 ideal bias converged too. The singular-matrix reports named nodes between rppd resistors in series, so every such
-chain was replaced by one bent rppd (the b parameter), after which tt, slow_cold and fast_hot converged. In the CI
-run of commit 0471bc3 slow_cold still lost the operating point at several codes and at -20 C and 3.0 V in the
-drift bench. The codes bench refuses a run whose bias is dead, so those rows are listed as not measured.
+chain was replaced by one bent rppd (the b parameter), after which tt, slow_cold and fast_hot converged at the code
+that was tried. In the CI run of commit 0471bc3 slow_cold still lost the operating point at 9 of 16 codes, and tt
+lost it at -20 C and 3.0 V in the drift bench.
+
+The case was then taken apart with plain ngspice op runs on copies of spice/ (commit e3509ac), outside CI. The
+matrix used to judge each change holds 84 operating points: the 16 codes at each of the three corners, and codes 0,
+5 and 15 at every process at -20 and 85 C, 3.0 and 3.6 V. The design failed 10 of them, all at -20 C and 3.0 V.
+
+1. Blocks with ideal neighbours, then pairs, at slow_cold. The DAC, the PTAT block, vcm_ref and the two conveyors
+   each converged at all 16 codes, and so did every pair but the PTAT block feeding the ia pin of CFA1. Feeding the
+   conveyor's level chain (vcas) from an ideal current cleared slow_cold, but so did several unrelated changes
+   (an ideal vrail, the buffer collectors moved to vdd, a 1.2 kohm level resistor), and each of them failed other
+   points of the matrix (11 to 17). The failure moved with every small change, so no single conveyor part was the
+   cause.
+2. Simulator settings. itl1 = 1000, 200 gmin or source steps, noopiter, KLU, a looser pivot tolerance, gmin
+   1e-13, a tighter abstol and reltol = 1e-3 each left code 1 at slow_cold failing. A nodeset on a few bias
+   nodes moved the failures but left them at -20 C and 3.0 V. A nodeset of every node, taken from a converged
+   solution, converged.
+3. Resistor model. With every rppd replaced by an ideal resistor of the same value, all 84 points converged, each
+   in under 12 s. Replacing the rppd of one block only did not help, and neither did a tied thermal node or other
+   depletion parameters. Replacing only the 11 resistors of 150 kohm and more converged all 84 points, and among
+   those the three filter resistors alone were enough: xfilter_p and xfilter_n in tune_dac and xfilter in vcm_ref.
+   Each of them feeds a gate line, so it carries no DC current.
+
+Fix: the three gate-line filters use a long MOS in triode (pMOS with its gate at vss on the pMOS line, nMOS with
+its gate at vdd on the nMOS lines) in place of rppd, sized for the same poles. The same op runs then converged all
+84 points, each in under 9 s. Every bench whose figures rest on an operating point now refuses a run in which ngspice
+fell back to its transient op, and the benches that need the bias print it.
 
 Bias settles after the transient window
 ---------------------------------------

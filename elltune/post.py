@@ -35,6 +35,38 @@ def log_values(folder, pattern):
     return found
 
 
+def check_operating_point(folder):
+    """Refuse a run whose operating point came from ngspice's transient fallback.
+
+    The fallback runs without a supply ramp and can leave the self-biased blocks dead or unsettled, so nothing
+    measured on top of it is a DC result.
+    """
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"post: {log} is missing")
+    text = log.read_text(errors="replace")
+    fallbacks = text.count("Transient op started")
+    if fallbacks:
+        raise SystemExit(f"post: the operating point fell back to ngspice's transient op {fallbacks} time(s) "
+                         f"in this run, so its figures are not DC results")
+
+
+def logged_value(folder, name):
+    """Return the one number that the deck printed under name."""
+    value = log_values(folder, re.escape(name)).get(name)
+    if value is None:
+        raise SystemExit(f"post: the deck did not print {name}")
+    return value
+
+
+def check_bias(currents, floor_ua=0.2):
+    """Refuse a dead or disordered conveyor bias, given IB in uA for ascending codes."""
+    if len(currents) == 0 or None in currents:
+        raise SystemExit("post: the deck did not print the bias current of every code")
+    if min(currents) < floor_ua or np.any(np.diff(currents) <= 0):
+        raise SystemExit(f"post: conveyor bias is dead or not monotonic: {currents}")
+
+
 def emit(name, value):
     if not math.isfinite(value):
         raise SystemExit(f"post: {name} is not finite")
@@ -49,12 +81,10 @@ def codes(args):
     folder = run_dir()
 
     # Refuse a dead or disordered bias before trusting the AC results
+    check_operating_point(folder)
     bias = log_values(folder, r"ib_code\d+_ua")
     currents = [bias.get(f"ib_code{code}_ua") for code in range(CODES)]
-    if None in currents:
-        raise SystemExit("post: the deck did not print the bias current of every code")
-    if currents[0] < 0.2 or np.any(np.diff(currents) <= 0):
-        raise SystemExit(f"post: conveyor bias is dead or not monotonic: {currents}")
+    check_bias(currents)
 
     # Reduce each code's response
     peaks, vcm_ratio = [], []
@@ -83,10 +113,22 @@ def codes(args):
     emit("ib_top_ua", currents[-1])
 
 
+def edge(args):
+    folder = run_dir()
+    check_operating_point(folder)
+    bias = log_values(folder, r"ib_code\d+_ua")
+    check_bias([bias.get("ib_code0_ua"), bias.get("ib_code15_ua")])
+    for code, name in ((0, "f0_lowest_mhz"), (15, "f0_highest_mhz")):
+        data = read_wrdata(folder / f"edge_{code}.txt")
+        emit(name, measure.bandpass_peak(data["frequency"], difference(data, "v(out)")).f0 / 1e6)
+
+
 def drift(args):
     folder = run_dir()
+    check_operating_point(folder)
+    nominal = int(logged_value(folder, "nominal_code"))
     changes = []
-    for code in (0, 5, 15):
+    for code in (0, nominal, 15):
         f0 = {}
         for case in ("ref", "run"):
             data = read_wrdata(folder / f"drift_{case}_{code}.txt")
@@ -98,38 +140,54 @@ def drift(args):
 
 
 def thd(args):
+    check_operating_point(run_dir())
     data = read_wrdata(run_dir() / "thd.txt")
     emit("thd_db", measure.thd_db(data["time"], difference(data, "v(out)"), 5e6))
 
 
 def tran(args):
+    check_operating_point(run_dir())
     data = read_wrdata(run_dir() / "tran.txt")
     emit("rejection_db", measure.rejection_db(data["time"], difference(data, "v(out)"), 5e6, 1.25e6))
 
 
 def step(args):
-    data = read_wrdata(run_dir() / "step.txt")
-    emit("residual_pct", measure.step_residual_pct(data["time"], difference(data, "v(out)"), 24e-6))
+    folder = run_dir()
+    check_operating_point(folder)
+    data = read_wrdata(folder / "step.txt")
+    step_time = 1e-6 * logged_value(folder, "step_time_us")
+    emit("residual_pct", measure.step_residual_pct(data["time"], difference(data, "v(out)"), step_time))
 
 
 def cfa_step(args):
-    data = read_wrdata(run_dir() / "cfa_step.txt")
-    emit("overshoot_pct", measure.overshoot_pct(data["time"], difference(data, "v(w)"), 24e-6, 26e-6))
+    folder = run_dir()
+    data = read_wrdata(folder / "cfa_step.txt")
+    step_time = 1e-6 * logged_value(folder, "step_time_us")
+    emit("overshoot_pct", measure.overshoot_pct(data["time"], difference(data, "v(w)"), step_time, data["time"][-1]))
 
 
 def startup(args):
     folder = run_dir()
+    check_operating_point(folder)
     data = read_wrdata(folder / "startup.txt")
-    op = log_values(folder, "ib_op_ua").get("ib_op_ua")
-    if op is None:
-        raise SystemExit("post: the deck did not print ib_op_ua")
+    op = logged_value(folder, "ib_op_ua")
     time = data["time"]
-    current = 1e6 * data["@n.xdut.xcfa2.xmpb.nsg13_hv_pmos[ids]"]
+    current = 1e6 * data["@n.xdut.xdac.xcasc2.nsg13_hv_nmos[ids]"]
     ramp_end = 1e-3
     emit("ib_ua", current[-1])
     emit("settle_us", 1e6 * measure.settle_time(time, current, ramp_end, 0.02))
     emit("ib_error_pct", 100 * (current[-1] / op - 1))
     emit("out_offset_mv", 1000 * abs(data["v(out)"][-1] - data["v(vcm)"][-1]))
+
+
+def noise(args):
+    folder = run_dir()
+    check_operating_point(folder)
+    check_bias([logged_value(folder, "ib_ua")])
+
+
+def offset(args):
+    check_operating_point(run_dir())
 
 
 def tune(args):
@@ -153,7 +211,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="bench", required=True)
     codes_parser = commands.add_parser("codes")
     codes_parser.add_argument("--design-gain-db", type=float, required=True)
-    for name in ("drift", "thd", "tran", "step", "cfa_step", "startup", "soa", "tune"):
+    for name in ("edge", "drift", "thd", "tran", "step", "cfa_step", "startup", "soa", "tune", "noise", "offset"):
         commands.add_parser(name)
     args = parser.parse_args(argv)
     print(f"post: {args.bench} in {os.environ.get('SIGNOFF_DIR')}", file=sys.stderr)

@@ -30,9 +30,13 @@ def figures_from_log(path, bench):
     for item in match.group(1).split(", "):
         name, _, value = item.partition("=")
         try:
-            figures[name.strip()] = float(value)
+            # a figure printed more than once in a run is shown as its range, low..high
+            parts = [float(part) for part in value.split("..")]
         except ValueError:
             raise SystemExit(f"report: cannot read '{item}' in {path}")
+        if len(parts) > 2:
+            raise SystemExit(f"report: cannot read '{item}' in {path}")
+        figures[name.strip()] = parts[0] if len(parts) == 1 else tuple(parts)
     return figures
 
 

@@ -22,8 +22,10 @@ xref10 iref iref vdd tune_dac_unit
 xref11 iref iref vdd tune_dac_unit
 
 * Filter the pMOS gate line
-xfilter_p iref gate_p vss rppd w=0.5u l=48u b=11 ; 300 kohm
-xcap_p gate_p vdd cap_cmim w=37u l=37u ; 2 pF, line pole 0.1 MHz with the unit gates
+* The filter element is a MOS in triode, not rppd. A gate line carries no DC current, and with rppd there the
+* whole filter lost its operating point at -20 C and 3.0 V.
+xfilter_p gate_p vss iref vdd sg13_hv_pmos w=0.5u l=6u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 220 to 320 kohm over the corners
+xcap_p gate_p vdd cap_cmim w=37u l=37u ; 2 pF, line pole near 0.1 MHz with the unit gates
 
 * Source the offset for both outputs
 xoff1 top_off gate_p vdd tune_dac_unit
@@ -142,8 +144,8 @@ xdeg_a deg_a vss vss rppd w=0.5u l=48u b=11 ; 300 kohm, gm R near 3 at code 0 an
 xdeg_b deg_b vss vss rppd w=0.5u l=48u b=11 ; 300 kohm
 
 * Filter the nMOS gate line
-xfilter_n sum gate_n vss rppd w=0.5u l=48u b=11 ; 300 kohm
-xcap_n gate_n vss cap_cmim w=37u l=37u ; 2 pF, line pole 0.2 to 0.3 MHz
+xfilter_n gate_n vdd sum vss sg13_hv_nmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 0.23 to 1.9 Mohm as the sum level rises with the code
+xcap_n gate_n vss cap_cmim w=37u l=37u ; 2 pF, line pole 0.04 to 0.35 MHz
 
 * Follow the sum node to bias the output cascodes
 * The cascode gate rides one Vsg above the sum, which holds each output drain near the diode voltage at all codes.

@@ -7,8 +7,9 @@ xdeg_in vdd source_in vss rppd w=0.5u l=30u b=9 ; 156 kohm, 0.3 V at 2 uA
 xin ivcm ivcm source_in vdd sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 32 um2 for a 0.5 % copy
 
 * Filter the gate line
-xfilter ivcm gate vss rppd w=0.5u l=48u b=11 ; 300 kohm
-xcap_gate gate vdd cap_cmim w=37u l=37u ; 2 pF, pole 0.26 MHz
+* A MOS in triode, because rppd on a line that carries no DC current upset the operating point at -20 C.
+xfilter gate vdd ivcm vss sg13_hv_nmos w=0.5u l=8u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 0.2 to 0.7 Mohm in triode
+xcap_gate gate vdd cap_cmim w=37u l=37u ; 2 pF, pole 0.1 to 0.4 MHz
 
 * Copy ivcm into the core
 xdeg_copy vdd source_copy vss rppd w=0.5u l=30u b=9 ; matches the input degeneration

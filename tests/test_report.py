@@ -26,9 +26,23 @@ def test_figures_from_log_reads_one_bench(tmp_path):
     assert report.figures_from_log(log, "thd") == {"thd_db": -41.4}
 
 
+def test_figures_from_log_keeps_a_range(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text("thd tt: fpk=4.0469e+06..5.6185e+06, code=5, thd_db=-41.4\n")
+    figures = report.figures_from_log(log, "thd")
+    assert figures["fpk"] == (4.0469e6, 5.6185e6)
+    assert figures["code"] == 5 and figures["thd_db"] == -41.4
+
+
 def test_figures_from_log_fails_on_garbage(tmp_path):
     log = tmp_path / "sim.log"
     log.write_text("codes tt: f0_nominal_mhz=four\n")
+    with pytest.raises(SystemExit, match="cannot read"):
+        report.figures_from_log(log, "codes")
+    log.write_text("codes tt: f0_nominal_mhz=4.8..4.9..5.0\n")
+    with pytest.raises(SystemExit, match="cannot read"):
+        report.figures_from_log(log, "codes")
+    log.write_text("codes tt: f0_nominal_mhz=4.8..\n")
     with pytest.raises(SystemExit, match="cannot read"):
         report.figures_from_log(log, "codes")
     with pytest.raises(SystemExit, match="no figures"):
