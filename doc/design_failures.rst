@@ -83,6 +83,28 @@ its gate at vdd on the nMOS lines) in place of rppd, sized for the same poles. T
 84 points, each in under 9 s. Every bench whose figures rest on an operating point now refuses a run in which ngspice
 fell back to its transient op, and the benches that need the bias print it.
 
+Operating point of the mismatch samples
+---------------------------------------
+
+After the gate-line fix, the CI run of commit e923440 still lost the operating point of mismatch sample 6 at tt,
+code 5 (codes bench), and of sample 6 at slow_cold (edge bench). ngspice reported a singular matrix at the
+internal branch of xrfcb, one of the four rppd filter resistors on the PTAT block's gate and cascode lines, which
+also carry no DC current. Plain ngspice op runs outside CI (tt with mismatch, code 5, seeds 1 to 24) failed 1 of 24.
+
+1. The four PTAT filter resistors as long MOS in triode, as in the DAC. The PTAT block alone converged at every
+   seed tried, but the whole filter then failed at nominal tt at codes 0, 5 and 15 and at 7 of 10 mismatch seeds at
+   code 0. Reverted.
+2. A 12 nA bleed from the filtered cascode line, so that its rppd carries DC current: 2 of 24 seeds failed, with no
+   singular-matrix report. Not kept.
+3. Simulator settings on the three failing cases: itl1 = 500, 100 gmin or source steps, a tighter abstol or vntol
+   left them failing; KLU, a looser pivot tolerance and gmin = 1e-11 cleared some; noopiter cleared all three.
+
+Fix: the sign-off runs ngspice with noopiter, so the operating point starts from gmin stepping instead of a direct
+Newton attempt. 268 op runs then converged with a live bias (IB 0.49 uA and more): tt codes 0 to 15 at seeds 1 to
+10, codes 0, 5 and 15 at seeds 1 to 10 at slow_cold and fast_hot, and the 16 codes at each corner without
+mismatch. The circuit was not changed; the PTAT filter resistors stay rppd, and whether their zero-current
+branch is what made the direct attempt fail was not shown.
+
 Bias settles after the transient window
 ---------------------------------------
 

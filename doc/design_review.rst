@@ -97,3 +97,79 @@ Second review
        whole-filter bench instantiates the extracted netlist twice and fails if it is missing, and the core gets its
        own configuration of kind analog.
      - listed in the pending file until the core is drawn
+
+Review of the first cut
+-----------------------
+
+The first cut was read again with its CI run and three single-bench runs. The rows below that are still open
+belong to the corners and layout work and are listed in the pending file until they are closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 33 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At slow_cold the operating point failed at 9 of 16 codes, and the transient fallback left IB dead.
+     - blocks the corners
+     - The three gate-line filters (tune_dac and vcm_ref) are long MOS in triode instead of rppd, which carried no
+       DC current there. Benches that rest on an operating point refuse a transient fallback and print IB.
+       Mismatch sample 6 still failed once at tt and once at slow_cold; ngspice now runs with noopiter, which
+       converged 268 op runs over the corners and samples 1 to 10.
+     - codes, drift and tran at slow_cold, the mismatch rows; the op runs recorded in the design failures
+   * - F2
+     - Q is 1.47 to 1.49 at every corner against the 1.41 centre, so mismatch leaves through the top.
+     - costs q_high_mismatch
+     - Open: C1/C2 is to be trimmed once the inner z-path nodes carry their floorplan loads.
+     - q_low, q_high and both mismatch rows
+   * - F3
+     - Single npn13G2 instances spread Rx and alpha by several percent.
+     - costs every mismatch row
+     - Open: matched npn as four unit instances, PTAT pair as 8 against 64.
+     - q mismatch rows, offset_stretch, f0 mismatch rows
+   * - F4
+     - 213 uVrms at fast_hot against 200.
+     - costs the noise row
+     - Open.
+     - noise at every corner
+   * - F5
+     - Qa of the CFA1 buffer reaches 1.72 V during the 1 us ramp at fast_hot.
+     - costs npn_vce
+     - Open.
+     - npn_vce at every corner
+   * - F6
+     - Code 0 gives 3.49 MHz at fast_hot, 0.3% inside its limit.
+     - costs yield of the code range
+     - Open: offset and Ilsb to be centred from the corner figures.
+     - f0_lowest, f0_highest, code_step at every corner
+   * - F7
+     - startup_settling reads 0 us because the bias tracks the 1 ms ramp.
+     - hides a start-up fault
+     - Open: a project row on a 1 us ramp.
+     - startup_fast (not built yet)
+   * - F8
+     - With z at 20 fF and x tied to w the conveyor oscillates near 1.4 MHz.
+     - unknown stability margin
+     - Open: the smallest stable z capacitance is to be recorded at each corner.
+     - stability record (not built yet)
+   * - F9
+     - CI took 44 minutes, mostly slow_cold runs that fell back to a transient operating point.
+     - costs the CI time
+     - F1, the code nearest 5 MHz found by bisection, and the f0 mismatch rows on the two-code edge bench.
+     - CI wall time, the bench times in the README
+   * - F10
+     - The step time and the nominal code stood in two or three files each, and the blocks are written in two
+       styles.
+     - costs upkeep
+     - The decks print step_time_us and nominal_code, and the post scripts read them. The blocks still use two
+       naming styles (open).
+     - tests of the post checks
+   * - F11
+     - make typ stopped on a fresh clone because build/ did not exist.
+     - the first command fails
+     - make typ and make tune create build/, and a failing simulation fails the target.
+     - make typ on a fresh clone
