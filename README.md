@@ -30,38 +30,41 @@ npn13G2, sg13_hv MOS, rppd and cap_cmim.
 
 ## Results
 
-Figures from the whole sign-off in CI (`bash .ci/run` on a clean clone of commit 0471bc3), schematic blocks with
-estimated wire loads. A dash is a run that gave no figure, with its reason in `signoff/pending`.
+Figures from the whole sign-off in CI (`bash .ci/run` on a clean clone of commit d496710), every block simulated
+from its schematic netlist with estimated wire loads. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | centre, f0 at the nominal code | 4.75 to 5.25 MHz | 4.83 (code 5) | | | met |
 | gain_typical, peak gain | 0 to 6 dB | 2.79 | | | met |
 | gain_design (design gain 2.79 dB) | within 0.1 dB | 0.00 | | | met |
-| gain_spread | within 0.9 dB | 0.00 | - | +0.20 | pending |
-| f0_lowest (code 0) | at most 3.5 MHz | 2.84 | - | 3.49 | pending |
-| f0_highest (code 15) | at least 7 MHz | 8.58 | - | 10.48 | pending |
-| code_step | at most 15% | 14.24 | - | 14.19 | pending |
-| q_low, q_high | 1.1985 to 1.6215 | 1.472 to 1.481 | - | 1.482 to 1.494 | pending |
-| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | q_min at least 1.318, q_max up to 1.623 | | | low met, high pending |
-| f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.04 to +0.39 | -1.24 to +0.56 | -0.93 to +0.29 | pending (2 runs lost) |
-| thd, 20 mVpp at 5 MHz | at most -36 dBc | -41.4 | -39.0 | -43.0 | met |
-| thd_stretch | at most -42 dBc | -41.4 | -39.0 | -43.0 | stretch, missed |
+| gain_spread | within 0.9 dB | 0.00 | -0.20 | +0.20 | met |
+| f0_lowest (code 0) | at most 3.5 MHz | 2.84 | 2.34 | 3.49 | met |
+| f0_highest (code 15) | at least 7 MHz | 8.58 | 7.12 | 10.48 | met |
+| code_step | at most 15% | 14.24 | 14.29 | 14.19 | met |
+| q_low, q_high | 1.1985 to 1.6215 | 1.472 to 1.481 | 1.470 to 1.476 | 1.482 to 1.494 | met |
+| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | 1.316 to 1.574 | | | met |
+| f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.04 to +0.39 | -1.24 to +0.56 | -0.93 to +0.29 | met |
+| thd, 20 mVpp at 5 MHz | at most -36 dBc | -41.5 | -39.2 | -43.0 | met |
+| thd_stretch | at most -42 dBc | -41.5 | -39.2 | -43.0 | stretch, missed |
 | noise, 0.5 to 10 MHz | at most 200 uVrms | 183.5 | 158.2 | 213.4 | pending |
 | supply_current, code 15 | at most 0.5 mA | 0.279 | | | met |
-| selectivity | at least 12 dB | 14.7 | - | 15.1 | pending |
-| step_settling | at most 2% | 0.013 | 0.071 | 0.046 | met |
-| cfa_overshoot | at most 15% | 0.00 | 0.00 | 0.00 | met |
+| selectivity | at least 12 dB | 14.7 | 14.8 | 15.1 | met |
+| step_settling | at most 2% | 0.04 | 1.30 | 0.05 | met |
+| cfa_overshoot | at most 15% | 0.00 | 0.02 | 0.00 | met |
 | startup_bias (after 1 ms ramp) | at least 0.1 uA | 2.12 | 1.62 | 2.82 | met |
 | startup_settling | at most 50 us | 0 | 0 | 0 | met |
 | startup_bias_level (project) | within 5% of the operating point | 0.00 | 0.00 | 0.00 | met |
 | startup_output (project) | at most 10 mV | 0.84 | 1.40 | 0.14 | met |
-| npn_vce (project) | at most 1.5 V | 1.63 | 1.55 | 1.72 | pending |
-| offset_stretch (30 samples) | mean and 3 sigma within 15 mV | -0.85 mean, 8.9 sigma | | | stretch, missed |
-| f0_lowest_mismatch, f0_highest_mismatch (project) | 3.5 / 7 MHz | | slow_cold lost | 3.23 to 4.20 | pending |
+| vcm_isolation (project) | at most 1% | 0.18 | 0.22 | 0.14 | met |
+| npn_vce (project) | at most 1.5 V | 1.46 | 1.42 | 1.45 | met |
+| offset_stretch (30 samples) | mean and 3 sigma within 15 mV | 3 sigma 27.1 mV | | | stretch, missed |
+| f0_lowest_mismatch (project, 10 samples) | at most 3.5 MHz | | | 3.21 to 3.89 | pending |
+| f0_highest_mismatch (project, 10 samples) | at least 7 MHz | | 6.46 to 7.81 | | pending |
 | model_f0 | within 3% | | | | not built |
 
-The planted start-up fault (`tests/faults/startup_open.patch`) is caught by startup_bias.
+The planted start-up fault (`tests/faults/startup_open.patch`) is caught by startup_bias. startup_settling reads 0
+because the bias follows the 1 ms ramp, so that row does not yet show how fast the bias starts.
 
 ## Commands
 
@@ -122,21 +125,26 @@ below the specification's 1.41 so that the z-mirror excess phase brings it up. T
 
 ## Bench CPU time
 
-Time of the first run of each bench in the CI run above, from the times its deck and log were written. Up to eight
-single-threaded ngspice runs shared the 8 cores, so each figure is close to that run's CPU time. Runs whose
-operating point fails take longer: a slow_cold mismatch sample of codes took about 16 minutes, and the whole
-sign-off took 44 minutes of wall time.
+Time of each bench run in the CI run above, from the times its deck and log were written. Up to eight
+single-threaded ngspice runs shared the 8 cores, so each figure is close to that run's CPU time. The whole CI run
+took 15.7 minutes of wall time and about 94 CPU-minutes.
 
-| Bench | Seconds a run | Runs in CI |
+| Bench | Median seconds a run | Runs in CI |
 |---|---|---|
-| codes | 127 | 3 corners and 30 mismatch samples |
-| drift | 28 | 12 |
-| thd | 255 | 3 |
-| tran | 242 | 3 |
-| step | 193 | 3 |
-| cfa_step | 78 | 3 |
-| noise | 85 | 3 |
-| supply | 26 | 1 |
-| offset | 7 | 30 |
-| startup | 101 | 3, and 3 more for the planted fault |
-| soa | 93 | 3 |
+| codes | 147 | 3 corners and 10 mismatch samples |
+| drift | 29 | 12 |
+| thd | 191 | 3 |
+| tran | 174 | 3 |
+| step | 105 | 3 |
+| cfa_step | 72 | 3 |
+| noise | 22 | 3 |
+| supply | 20 | 1 |
+| offset | 4 | 30 |
+| startup | 102 | 3, and 1 more for the planted fault |
+| soa | 117 | 3 |
+| edge | 12 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
+
+thd, tran, step and noise find the code nearest 5 MHz by bisection over the codes (benches/nearest.inc), and the
+two f0 mismatch rows run edge, which simulates codes 0 and 15 only. The sign-off runs ngspice with noopiter, so
+every operating point starts from gmin stepping (Design failures, section "Operating point of the mismatch
+samples").
