@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/elltune.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test pytest signoff typ tune corners soa layout lvs pex model datasheet
+.PHONY: test pytest signoff typ tune corners matching stability soa layout picture lvs pex model datasheet
 
 # Run the unit tests, then the whole sign-off
 test: pytest signoff
@@ -12,30 +12,59 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: benches/soa.sp
+signoff: benches/soa.sp layout
+	signoff run signoff/cccfa.toml
 	signoff run $(CONFIG)
 
 # Print f0, Q, peak gain and THD at the typical corner
-typ:
+typ: layout
 	@mkdir -p build
 	$(SIM) codes --corner tt --samples 0 | tee build/typ_codes.log
 	$(SIM) thd --corner tt --samples 0 | tee build/typ_thd.log
 	python3 -m elltune.report typ build/typ_codes.log build/typ_thd.log
 
 # Print the frequency response at one code
-tune:
+tune: layout
 	@python3 -m elltune.report check-code "$(CODE)"
 	@mkdir -p build
 	$(SIM) tune --corner tt --samples 0 --at code=$(CODE) | tee build/tune.log
 	python3 -m elltune.report tune build/signoff/elltune.sim.tune/spec
 
 # Every corner and the mismatch samples
-corners:
+corners: layout
 	signoff run $(CONFIG) --only spec
+	$(MAKE) matching
+
+# Spread of IB, Rx, alpha, f0, Q and peak gain over 30 mismatch samples at tt
+matching: layout
+	@mkdir -p build
+	$(SIM) codes match --corner tt --samples 30 --out build/matching | tee build/matching_sim.log
+	python3 -m elltune.matching build/matching | tee build/matching.log
+
+# Find the smallest stable z capacitance of the conveyor follower at three corners
+stability: layout
+	@mkdir -p build
+	python3 -m elltune.stability --corners tt,slow_cold,fast_hot | tee build/stability.log
 
 # Regenerate the SOA bench from the block netlists
 benches/soa.sp: benches/make_soa.py spice/*.spice
 	python3 benches/make_soa.py
 
-layout lvs pex model datasheet:
+# Draw the CC-CFA core, and its picture for the documents
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/cccfa.py
+
+picture: layout
+	$(KLAYOUT) -r layout/picture.py
+
+# Match the core against its schematic, then extract it
+lvs: layout
+	signoff extract signoff/cccfa.toml
+
+pex: layout
+	signoff run signoff/cccfa.toml --only drc,lvs,pex
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1

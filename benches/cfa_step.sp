@@ -1,5 +1,6 @@
 * One CC-CFA as a unity-gain amplifier
-Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+* Start from the operating point, which the bias holds at every corner, with no supply ramp
+Vdd vdd 0 dc {vdd}
 
 * Bias at the top code, the widest loop bandwidth
 XBIAS vdd 0 iref ia1 ia2 ivcm ptat_bias

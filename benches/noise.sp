@@ -11,9 +11,10 @@ op
 let ib_ua = 1e6*@n.xdut.xdac.xcasc2.nsg13_hv_nmos[ids]
 echo "ib_ua = $&ib_ua"
 
-* Integrate the output noise from 0.5 to 10 MHz
-noise v(out,cm) vsig dec 100 0.5meg 10meg
+* Integrate the output noise from 0.5 to 10 MHz, device by device
+noise v(out,cm) vsig dec 100 0.5meg 10meg 1
 let noise_uv = 1e6*onoise_total
 echo "noise_uvrms = $&noise_uv"
+print all > noise_sources.txt
 .endc
 .end

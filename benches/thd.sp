@@ -1,7 +1,8 @@
 * Elltune distortion at 5 MHz
 .include spice/elltune.spice
 .include benches/fixture.inc
-Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+* Start from the operating point, which the bias holds at every corner, with no supply ramp
+Vdd vdd 0 dc {vdd}
 Vsig src cm dc 0 ac 1 sin(0 10m 5meg 20u)
 
 * Force 1 ns steps in the measuring window only
@@ -15,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(cm)
 
-* Power up, let the bias settle, then 20 mVpp at 5 MHz
+* Settle, then 20 mVpp at 5 MHz
 tran 1n 28u 24u 20n
 wrdata thd.txt v(out) v(cm)
 .endc

@@ -1,7 +1,8 @@
 * Elltune selectivity from power-up
 .include spice/elltune.spice
 .include benches/fixture.inc
-Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+* Start from the operating point, which the bias holds at every corner, with no supply ramp
+Vdd vdd 0 dc {vdd}
 Vpass src mid dc 0 ac 1 sin(0 5m 5meg 20u)
 Vstop mid cm dc 0 sin(0 5m 1.25meg 20u)
 
@@ -16,7 +17,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(cm)
 
-* Power up, then both tones together
+* Settle, then both tones together
 tran 1n 28u 24u 20n
 wrdata tran.txt v(out) v(cm)
 .endc

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures name the run that
-showed them.
+Each entry is a failure met while the filter was built, with its cause and the fix. Figures name the run that
+showed them. Runs named as `signoff sim` commands without a commit were made on working netlists between commits,
+described in the entry.
 
 npn collectors above 1.5 V during power-up
 ------------------------------------------
@@ -111,3 +112,83 @@ Bias settles after the transient window
 The first transient benches measured from 12 us, 2 us after a 10 us ramp, and gave THD of -6.8 dBc at tt. vcm was
 still rising at 18 us because the 2 uA ivcm charged 14.7 pF in vcm_ref. The output capacitor was cut to 2 pF and
 the measuring windows moved to 24 us. THD at tt became -41.4 dBc.
+
+Operating point of the mismatch samples, again
+----------------------------------------------
+
+With the loop junctions built as quads, sample 6 at tt lost its operating point again in the codes bench, even
+with noopiter: gmin and source stepping failed, ngspice reported NaN on the middle node of the PTAT block's
+cascode-line filter (two rppd in series with a capacitor between them) and the transient fallback left IB at
+0.37 uA. The middle node of two rppd in series carries no DC current, the case that the DAC's filters had met.
+
+Fix: the four series elements of the PTAT gate-line and cascode-line filters are nMOS in triode gated from vdd
+(w = 0.5 um, l = 8 um, 70 to 150 kohm over the corners), as in the DAC. The first try of this change had failed
+without noopiter. With it, all 11 runs of the codes bench at tt (nominal and samples 1 to 10) converged without a
+transient fallback.
+
+Degenerated signal mirrors made Q follow the code
+-------------------------------------------------
+
+To cut the alpha spread, the z mirror and the I1 copy mirrors were first degenerated with 100 kohm of rppd a unit,
+like the bias mirrors. The codes bench at tt then gave Q rising from 1.46 at code 0 to 1.61 at code 15, against 1.41
+to 1.40 without, and with 50 kohm still 1.43 to 1.49. Ten mismatch samples gave q_max up to 1.72.
+
+Fix: only the bias mirrors (the ib line and the nbd sink) are degenerated. The z mirror units are enlarged from
+1 to 2 um2 and the I1 copies from 4 to 8 um2 instead. Ten samples at tt then gave a sigma of q_nominal of 3.5%
+against 5.1% with the 1 um2 mirror, and Q varied by 0.05 over the codes before the C1/C2 trim took up its level.
+
+Output noise at fast_hot, again
+-------------------------------
+
+With quads, noise at fast_hot read 214 uVrms. Listing the devices from .noise showed the buffer bias among the
+largest sources: the buffer's Vbe sum passes the relative current noise of the nad line to w three times over
+(Qa carries 8 sink units less 4 source units, Qd 4 sink units), and in CFA2 w is the output.
+
+1. RC filters on the buffer's ia and nad gate lines (three 150 kohm MOS in triode and a 0.9 pF MOS gate each):
+   177 uVrms, but the filter resistors became the largest single source (109 uVrms from CFA2), because their
+   noise above the filter corner, 4kT/(R (2 pi f C)^2), exceeds the diode's own at the bottom of the band. Not kept.
+2. Every unit of the ia and nad lines on its own rppd (10 kohm pMOS side, 5 kohm nMOS side), with IB and C1, C2
+   scaled together by 11/9 (the DAC's reference in nine units, Ilsb 111 nA): 186 uVrms. Kept.
+
+Tuning window after the IB scaling
+----------------------------------
+
+After the scaling, code 15 at slow_cold gave 6.97 MHz against 7 (codes bench, slow_cold), and code 0 at fast_hot
+3.46 MHz. The 1 kohm source in series with Rx2 compresses the top of the range more at the smaller Rx. The DAC
+offset was cut from 6.8 to 6.6 Ilsb (a second trim sub-unit), which widens the range by 2%, and the C1 C2 product
+was trimmed so that both ends keep equal margins: 3.455 MHz at fast_hot and 7.099 MHz at slow_cold, with the
+largest first step 14.66% at slow_cold (codes bench at each corner on the schematic core).
+
+PTAT pair in 16 and 64 units
+----------------------------
+
+The PTAT core was rebuilt with its matched npn as 16 units (two branches) against 64 (one branch), a current
+density ratio of 8, so that the emitter-area draw of single instances no longer spreads IB by 5%.
+
+1. With a 400 um2 pMOS pair and larger reference mirrors: the startup bench at slow_cold stopped at 643 us with
+   "Timestep too small"; trimming the PTAT resistor by 0.05% moved the abort to startup_fast at tt (8.7 us, in
+   XQ1A); the codes bench with 10 samples at tt lost sample 4 (NaN on e1 of the PTAT core).
+2. The same arrays with the MOS filters above: startup_fast at tt settled in 15.9 us and startup at slow_cold
+   finished, but 4 of the first 8 runs of the codes bench with samples fell back to a transient operating point.
+3. The 16 and 64 unit arrays with the earlier pMOS pair and mirrors: 5 of 11 runs of the same bench fell back to
+   a transient operating point, with NaN on e1 and on the npn's internal substrate nodes.
+
+gmin and source stepping fail on the large diode-connected arrays, and the cause was not found. The PTAT core
+stays one unit against eight, and the pair is listed as open.
+
+f0 under mismatch at the ends of the window
+-------------------------------------------
+
+The project rows f0_lowest_mismatch (code 0 at fast_hot, at most 3.5 MHz) and f0_highest_mismatch (code 15 at
+slow_cold, at least 7 MHz) ask every one of 10 samples to stay inside a window that leaves under 2% at each end.
+By the matching budget (Rx 5%, alpha 3.2%, IB about 4%), sigma f0 is near 4%, so ten samples cannot all pass.
+
+1. Single npn13G2 instances (CI run of commit d496710): 3.21 to 3.89 MHz at fast_hot, 4 outside, and 6.46 to
+   7.81 MHz at slow_cold, 5 outside.
+2. Quads in the loop and sinks, bias mirrors on rppd, 2 um2 z mirror and 8 um2 copies, and the window re-centred
+   with 1.6% and 1.2% margins (edge bench with 10 samples at each corner, extracted core): 3.43 to 3.83 MHz, 4
+   outside, and 6.97 to 7.86 MHz, 1 outside.
+3. The PTAT pair in 16 and 64 units, which would take the IB spread from 5% to under 2%, lost the operating point
+   of mismatch samples in three tries (the section above) and could not be kept.
+
+Both rows stay printed as unmet with these figures.

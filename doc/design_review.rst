@@ -101,8 +101,8 @@ Second review
 Review of the first cut
 -----------------------
 
-The first cut was read again with its CI run and three single-bench runs. The rows below that are still open
-belong to the corners and layout work and are listed in the pending file until they are closed.
+The first cut was read again with its CI run and three single-bench runs. Each finding below names its fix and
+the run that covers it. Rows still open are listed in the pending file.
 
 .. list-table::
    :header-rows: 1
@@ -116,60 +116,109 @@ belong to the corners and layout work and are listed in the pending file until t
    * - F1
      - At slow_cold the operating point failed at 9 of 16 codes, and the transient fallback left IB dead.
      - blocks the corners
-     - The three gate-line filters (tune_dac and vcm_ref) are long MOS in triode instead of rppd, which carried no
-       DC current there. Benches that rest on an operating point refuse a transient fallback and print IB.
-       Mismatch sample 6 still failed once at tt and once at slow_cold; ngspice now runs with noopiter, which
-       converged 268 op runs over the corners and samples 1 to 10.
-     - codes, drift and tran at slow_cold, the mismatch rows; the op runs recorded in the design failures
+     - The gate-line filters of tune_dac, vcm_ref and ptat_bias use long MOS in triode instead of rppd, whose
+       middle node carried no DC current (Design failures, both sections on the operating point). ngspice runs
+       with noopiter. Benches that rest on an operating point print IB and refuse a transient fallback.
+     - codes, drift and tran at slow_cold, every mismatch row
    * - F2
      - Q is 1.47 to 1.49 at every corner against the 1.41 centre, so mismatch leaves through the top.
      - costs q_high_mismatch
-     - Open: C1/C2 is to be trimmed once the inner z-path nodes carry their floorplan loads.
-     - q_low, q_high and both mismatch rows
+     - C1/C2 trimmed to 0.58 on the extracted core, so that Q at tt and the nominal code is 1.40. The design gain
+       is taken from the same run.
+     - q_low, q_high and both q mismatch rows, on the extracted core
    * - F3
      - Single npn13G2 instances spread Rx and alpha by several percent.
      - costs every mismatch row
-     - Open: matched npn as four unit instances, PTAT pair as 8 against 64.
-     - q mismatch rows, offset_stretch, f0 mismatch rows
+     - Every loop junction and the x and z sinks are quads of unit instances, drawn common-centroid. The bias
+       mirrors stand on rppd, and the z and copy mirrors are enlarged to 2 and 8 um2 (degenerating them made Q
+       follow the code). The PTAT pair as 8 against 64 units lost the operating point of mismatch samples and is
+       still open (Design failures, "PTAT pair in 16 and 64 units").
+     - q mismatch rows, offset_stretch, Mismatch record
    * - F4
      - 213 uVrms at fast_hot against 200.
      - costs the noise row
-     - Open.
+     - The buffer bias units stand on rppd and IB, C1 and C2 are scaled together by 11/9 (Ilsb 111 nA). The five
+       largest sources at fast_hot are listed in the Output noise document.
      - noise at every corner
    * - F5
      - Qa of the CFA1 buffer reaches 1.72 V during the 1 us ramp at fast_hot.
      - costs npn_vce
-     - Open.
+     - Closed before the quads (CI run of commit d496710, 1.42 to 1.46 V).
      - npn_vce at every corner
    * - F6
      - Code 0 gives 3.49 MHz at fast_hot, 0.3% inside its limit.
      - costs yield of the code range
-     - Open: offset and Ilsb to be centred from the corner figures.
+     - The offset is 6.6 Ilsb, set by the largest first step (slow_cold, 14.65%), and the C1 C2 product centres
+       the window: 3.44 MHz at fast_hot code 0 and 7.09 MHz at slow_cold code 15 on the extracted core.
      - f0_lowest, f0_highest, code_step at every corner
    * - F7
      - startup_settling reads 0 us because the bias tracks the 1 ms ramp.
      - hides a start-up fault
-     - Open: a project row on a 1 us ramp.
-     - startup_fast (not built yet)
+     - Project row startup_fast: from the end of a 1 us ramp until IB stays within 2% of its final value.
+     - startup_fast at every corner
    * - F8
-     - With z at 20 fF and x tied to w the conveyor oscillates near 1.4 MHz.
+     - With z at 20 fF and x tied to w the conveyor oscillates.
      - unknown stability margin
-     - Open: the smallest stable z capacitance is to be recorded at each corner.
-     - stability record (not built yet)
+     - The smallest z capacitance for which the follower overshoots by less than 15% and does not oscillate is
+       recorded at tt, slow_cold and fast_hot (Follower stability). On the quad netlist it oscillates near
+       31 MHz at 20 fF, not near 1.4 MHz.
+     - stability bench, ``make stability``
    * - F9
      - CI took 44 minutes, mostly slow_cold runs that fell back to a transient operating point.
      - costs the CI time
-     - F1, the code nearest 5 MHz found by bisection, and the f0 mismatch rows on the two-code edge bench.
+     - F1, transients from the operating point, the code nearest 5 MHz found by bisection, and the f0 mismatch
+       rows on the two-code edge bench.
      - CI wall time, the bench times in the README
    * - F10
      - The step time and the nominal code stood in two or three files each, and the blocks are written in two
        styles.
      - costs upkeep
-     - The decks print step_time_us and nominal_code, and the post scripts read them. The blocks still use two
-       naming styles (open).
+     - The decks print step_time_us, nominal_code and ramp_end_us, and the post scripts read them. The blocks
+       still use two naming styles (open).
      - tests of the post checks
    * - F11
      - make typ stopped on a fresh clone because build/ did not exist.
      - the first command fails
-     - make typ and make tune create build/, and a failing simulation fails the target.
-     - make typ on a fresh clone
+     - Every target makes the folders it writes and draws the core it needs.
+     - make typ and make tune on a fresh clone
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 33 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - codes and startup read IB inside CFA2, which the extraction renumbers.
+     - blocks sign-off on the extraction
+     - IB is read in the DAC's output device, and inner voltages only on nets that the extraction keeps by name.
+       Every whole-filter bench was run once at tt on the extraction before the layout key landed.
+     - every codes and startup row on the extracted core
+   * - G2
+     - The inner z-path nodes carry the excess phase, so a Q trimmed on the schematic rises when extracted.
+     - costs margin on q_high
+     - The floorplan puts the z-path devices beside the npn array (kc 12, zd 13, m 44, zc 32 fF extracted), and
+       C1/C2 and the design gain come from the extracted core (Q 1.44 before the last trim, 1.40 after).
+     - q_high and q_high_mismatch on the extracted core
+   * - G3
+     - A real alpha has no phase, so the model's Q would read low.
+     - model records wrong
+     - Open with the model.
+     - model bench (not built yet)
+   * - G4
+     - Quads give sigma Rx near 5%, QZ/Q2 spreads alpha, and the one-against-eight PTAT pair spreads IB by 5%.
+     - costs the f0 mismatch rows
+     - Quads in the loop and sinks. The 16 and 64 unit PTAT arrays lost the operating point in three tries and
+       are open. The f0 mismatch rows stay printed as unmet with three recorded attempts.
+     - q mismatch rows, f0 mismatch rows, Mismatch record
+   * - G5
+     - The quads and the extraction raise the CI time.
+     - costs the CI time
+     - As F9. Bench times recorded again on the extracted core.
+     - CI wall time, the README bench table

@@ -282,6 +282,37 @@ def overshoot_pct(t, v, t_step, t_final):
     return 100 * max(beyond, 0.0) / abs(swing)
 
 
+def peak_to_peak(t, v, start, stop):
+    """Peak-to-peak of v over [start, stop], with both ends interpolated."""
+    t, v = _record(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"the window {start:.6g} to {stop:.6g} s is not an ascending span within the record "
+                         f"({t[0]:.6g} to {t[-1]:.6g} s)")
+    inside = (t > start) & (t < stop)
+    values = np.concatenate((np.interp([start, stop], t, v), v[inside]))
+    return float(np.max(values) - np.min(values))
+
+
+def swing_frequency(t, v, start, stop):
+    """Frequency of a sustained swing over [start, stop], from its rising crossings of the window's mean."""
+    t, v = _record(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"the window {start:.6g} to {stop:.6g} s is not an ascending span within the record "
+                         f"({t[0]:.6g} to {t[-1]:.6g} s)")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)])) - _time_mean(t, v, start,
+                                                                                                          stop)
+
+    # interpolate each rising crossing
+    rising = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    if rising.size < 3:
+        raise ValueError(f"the window holds {rising.size} rising crossings of its mean, too few for two periods")
+    fraction = -values[rising] / (values[rising + 1] - values[rising])
+    crossings = times[rising] + fraction * (times[rising + 1] - times[rising])
+    return float((crossings.size - 1) / (crossings[-1] - crossings[0]))
+
+
 def settle_time(t, x, t_start, tolerance=0.02):
     """Time from t_start until x last leaves the band of tolerance |final| around its end value (0 if never)."""
     t, x = _record(t, x, "x")

@@ -13,6 +13,8 @@ from elltune import measure
 from elltune.spicedata import read_wrdata
 
 CODES = 16
+RINGING_SPAN = 1e-6
+SETTLED_MV = 1e-3
 
 
 def run_dir():
@@ -166,6 +168,42 @@ def cfa_step(args):
     emit("overshoot_pct", measure.overshoot_pct(data["time"], difference(data, "v(w)"), step_time, data["time"][-1]))
 
 
+def stability(args):
+    folder = run_dir()
+    check_operating_point(folder)
+    step_time = 1e-6 * logged_value(folder, "step_time_us")
+    try:
+        data = read_wrdata(folder / "stability.txt")
+        time = data["time"]
+        response = difference(data, "v(w)")
+        current = data["i(vib1)"]
+    except (ValueError, KeyError) as error:
+        raise SystemExit(f"post: stability.txt cannot be used: {error}") from None
+
+    # Refuse a dead bias before reading the step
+    bias = 1e6 * float(np.interp(step_time, time, current))
+    check_bias([bias])
+    emit("ib_ua", bias)
+
+    # Measure the step, then what still swings in the last microsecond
+    end = time[-1]
+    if end < step_time + 2 * RINGING_SPAN:
+        raise SystemExit(f"post: the record ends at {end * 1e6:.4g} us, too soon after the step at "
+                         f"{step_time * 1e6:.4g} us to tell decaying ringing from a sustained one")
+    try:
+        emit("overshoot_pct", measure.overshoot_pct(time, response, step_time, end))
+        ringing = 1000 * measure.peak_to_peak(time, response, end - RINGING_SPAN, end)
+        emit("ringing_mv", ringing)
+
+        # Give the frequency of a swing that has not died away, and 0 for a settled follower
+        frequency = 0.0
+        if ringing >= SETTLED_MV:
+            frequency = measure.swing_frequency(time, response, end - RINGING_SPAN, end)
+        emit("ringing_mhz", frequency / 1e6)
+    except ValueError as error:
+        raise SystemExit(f"post: stability.txt: {error}") from None
+
+
 def startup(args):
     folder = run_dir()
     check_operating_point(folder)
@@ -180,10 +218,61 @@ def startup(args):
     emit("out_offset_mv", 1000 * abs(data["v(out)"][-1] - data["v(vcm)"][-1]))
 
 
+def startup_fast(args):
+    folder = run_dir()
+    check_operating_point(folder)
+    data = read_wrdata(folder / "startup_fast.txt")
+    ramp_end = 1e-6 * logged_value(folder, "ramp_end_us")
+    probe = "@n.xdut.xdac.xcasc2.nsg13_hv_nmos[ids]"
+    if probe not in data:
+        raise SystemExit(f"post: startup_fast.txt holds no {probe}")
+    time = data["time"]
+    current = 1e6 * data[probe]
+
+    # Refuse a bias that never started before timing its settling
+    if not current[-1] >= 0.2:
+        raise SystemExit(f"post: conveyor bias is dead {1e6 * (time[-1] - ramp_end):.0f} us after the ramp "
+                         f"(IB {current[-1]:.3g} uA)")
+    emit("ib_ua", current[-1])
+    emit("ib_settle_us", 1e6 * measure.settle_time(time, current, ramp_end, 0.02))
+
+
+def noise_sources(path):
+    """Integrated output noise of each device group (instances that differ only in a trailing number), in V rms.
+
+    path holds ngspice's integrated noise vectors, one 'onoise_total_DEVICE = value' a line. Only the device totals
+    are read; the vectors of their separate mechanisms (suffixes such as _flicker or _rb) are not added again.
+    """
+    if not path.is_file():
+        raise SystemExit(f"post: {path} is missing")
+    power = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = re.match(r"^onoise_total_(\S+)\.(nsg13_hv_[np]mos|qnpn13g2|nr1)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise SystemExit(f"post: {path}, line {number}: cannot read '{line.strip()}'") from None
+        # An extracted cell's devices are renumbered (x0, x1, ...), so only schematic names are grouped
+        device = match.group(1)
+        group = device if re.search(r"\.x\d+$", device) else re.sub(r"\d+$", "", device)
+        power[group] = power.get(group, 0.0) + value ** 2
+    if not power:
+        raise SystemExit(f"post: {path} holds no device noise totals")
+    return {group: math.sqrt(total) for group, total in power.items()}
+
+
 def noise(args):
     folder = run_dir()
     check_operating_point(folder)
     check_bias([logged_value(folder, "ib_ua")])
+
+    # List the five largest device groups
+    sources = sorted(noise_sources(folder / "noise_sources.txt").items(), key=lambda item: -item[1])
+    for rank, (group, value) in enumerate(sources[:5], 1):
+        print(f"post: source {rank} {group} {1e6 * value:.1f} uVrms", file=sys.stderr)
+        emit(f"source{rank}_uvrms", 1e6 * value)
 
 
 def offset(args):
@@ -211,7 +300,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="bench", required=True)
     codes_parser = commands.add_parser("codes")
     codes_parser.add_argument("--design-gain-db", type=float, required=True)
-    for name in ("edge", "drift", "thd", "tran", "step", "cfa_step", "startup", "soa", "tune", "noise", "offset"):
+    for name in ("edge", "drift", "thd", "tran", "step", "cfa_step", "stability", "startup", "startup_fast", "soa",
+                 "tune", "noise", "offset"):
         commands.add_parser(name)
     args = parser.parse_args(argv)
     print(f"post: {args.bench} in {os.environ.get('SIGNOFF_DIR')}", file=sys.stderr)

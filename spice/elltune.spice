@@ -13,10 +13,11 @@ XCFA1 vdd vss vcm nb na w1 ib1 ia1 cccfa
 XCFA2 vdd vss w1 in nb out ib2 ia2 cccfa
 
 * Integrators
-* C1/C2 = 0.83 at C1 C2 = 16 pF^2 sets the first-order Q near 1.30, below 1.41 to leave room for the z-mirror
-* excess phase. Each plate includes its 40 aF/um perimeter.
-XC1 nb vss cap_cmim w=49.2u l=49.2u
-XC2 na vss cap_cmim w=54.0u l=54.0u
+* C1/C2 = 0.58 sets the first-order Q near 1.08. The excess phase of the drawn core's z path lifts it to 1.40 at
+* tt and the nominal code (extracted core). Each plate includes its 40 aF/um perimeter (C1 3.65 pF, C2 6.33 pF).
+* The product, 23.1 pF^2, centres the tuning window between code 0 at fast_hot and code 15 at slow_cold.
+XC1 nb vss cap_cmim w=49.29u l=49.29u
+XC2 na vss cap_cmim w=64.9u l=64.9u
 
 * Estimated wire loads
 XCWNA na vss cparasitic c=20f

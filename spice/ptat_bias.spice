@@ -67,14 +67,15 @@ XRSB sb vss vss rppd w=0.5u l=48u b=4
 
 * Gate filters
 * Two RC sections on each line settle within the 20 us supply ramp, which one section with the same
-* attenuation at 1 MHz cannot. The gate line is -3 dB near 110 kHz and the cascode line near 175 kHz.
-XRFGA nr fg2 vss rppd w=0.5u l=96u b=1
+* attenuation at 1 MHz cannot. The series elements are nMOS in triode gated from vdd, not rppd, because the
+* middle node of two rppd in series carries no DC current and lost the operating point of mismatch samples.
+XMFGA fg2 vdd nr vss sg13_hv_nmos w=0.5u l=8u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 70 to 150 kohm over the corners
 XCG1 fg2 vss cap_cmim w=35u l=35u
-XRFGB fg2 ngf vss rppd w=0.5u l=96u b=1
+XMFGB ngf vdd fg2 vss sg13_hv_nmos w=0.5u l=8u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XCG2 ngf vss cap_cmim w=35u l=35u
-XRFCA vcas fc2 vss rppd w=0.5u l=96u b=1
+XMFCA fc2 vdd vcas vss sg13_hv_nmos w=0.5u l=8u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XCC1 fc2 vss cap_cmim w=25u l=25u
-XRFCB fc2 vcf vss rppd w=0.5u l=96u b=1
+XMFCB vcf vdd fc2 vss sg13_hv_nmos w=0.5u l=8u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XCC2 vcf vss cap_cmim w=25u l=25u
 
 * Outputs

@@ -2,13 +2,13 @@
 
 * Split each unit into two halves in series
 .subckt tune_dac_unit drain gate supply
-xupper middle gate supply supply sg13_hv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; W/L 1/16 and 16 um2 overall for 1 % at 91 nA
+xupper middle gate supply supply sg13_hv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; W/L 1/16 and 16 um2 overall for 1 % at 111 nA
 xlower drain gate middle supply sg13_hv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; halves keep L inside the model's 10 um range
 .ends tune_dac_unit
 
 .subckt tune_dac vdd vss iref d0 d1 d2 d3 ib1 ib2
 
-* Take iref in eleven units, so Ilsb = iref/11
+* Take iref in nine units, so Ilsb = iref/9
 xref1 iref iref vdd tune_dac_unit
 xref2 iref iref vdd tune_dac_unit
 xref3 iref iref vdd tune_dac_unit
@@ -18,8 +18,6 @@ xref6 iref iref vdd tune_dac_unit
 xref7 iref iref vdd tune_dac_unit
 xref8 iref iref vdd tune_dac_unit
 xref9 iref iref vdd tune_dac_unit
-xref10 iref iref vdd tune_dac_unit
-xref11 iref iref vdd tune_dac_unit
 
 * Filter the pMOS gate line
 * The filter element is a MOS in triode, not rppd. A gate line carries no DC current, and with rppd there the
@@ -124,8 +122,10 @@ xref_n3 ref_n ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u
 xref_n4 ref_n ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; sub-unit
 xref_n5 ref_n ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; sub-unit
 
-* Trim the offset to 6.8 Ilsb
-xtrim sum ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; one sub-unit takes 0.4 Ilsb off the sum
+* Trim the offset to 6.6 Ilsb
+* The offset sets the first code step, largest at slow_cold, and holds it under 15%.
+xtrim1 sum ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; one sub-unit takes 0.4 Ilsb off the sum
+xtrim2 sum ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; second sub-unit
 
 * Bias the pMOS cascodes
 xsink_p1 casc_p ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; sub-unit

@@ -6,8 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from elltune.measure import (bandpass_peak, code_figures, overshoot_pct, rejection_db, settle_time,
-                             step_residual_pct, thd_db, tone_amplitudes, worst)
+from elltune.measure import (bandpass_peak, code_figures, overshoot_pct, peak_to_peak, rejection_db, settle_time,
+                             step_residual_pct, swing_frequency, thd_db, tone_amplitudes, worst)
 
 
 def uneven_time(stop, shortest, longest, seed):
@@ -250,6 +250,47 @@ def test_overshoot_bad_input_fails():
         overshoot_pct(t, np.full(t.size, 0.5), 1e-6, 3e-6)
     with pytest.raises(ValueError, match="within the record"):
         overshoot_pct(t, np.full(t.size, 0.5), 1e-6, 4e-6)
+
+
+# Peak-to-peak
+
+def test_peak_to_peak_of_tone_and_ramp():
+    # The ramp's ends fall between samples, so only the interpolated edges give its exact span.
+    print("measuring a 3 mV, 41.5 MHz tone and a ramp over part of a record")
+    t = uneven_time(3e-6, 0.05e-9, 0.3e-9, seed=13)
+    tone = 0.7 + 3e-3 * np.sin(2 * np.pi * 41.5e6 * t)
+    assert peak_to_peak(t, tone, 2e-6, 3e-6) == pytest.approx(6e-3, rel=1e-3)
+    assert peak_to_peak(t, -2e3 * t, 1.00001e-6, 1.50003e-6) == pytest.approx(2e3 * 0.50002e-6, rel=1e-9)
+
+
+def test_peak_to_peak_bad_window_fails():
+    print("expecting a window past the record end and a reversed window to fail")
+    t = uneven_time(3e-6, 0.5e-9, 2e-9, seed=14)
+    v = np.sin(2 * np.pi * 1e6 * t)
+    with pytest.raises(ValueError, match="not an ascending span within the record"):
+        peak_to_peak(t, v, 2.5e-6, 3.5e-6)
+    with pytest.raises(ValueError, match="not an ascending span"):
+        peak_to_peak(t, v, 2e-6, 1e-6)
+
+
+# Swing frequency
+
+def test_swing_frequency_of_clipped_tone():
+    # A clipped, offset swing still crosses its own mean once upwards each period.
+    print("measuring the frequency of a clipped 31.3 MHz swing on an offset")
+    t = uneven_time(5e-6, 0.2e-9, 1e-9, seed=15)
+    v = 0.2 + np.clip(np.sin(2 * np.pi * 31.3e6 * t), -0.1, 1.0)
+    assert swing_frequency(t, v, 4e-6, 5e-6) == pytest.approx(31.3e6, rel=2e-3)
+
+
+def test_swing_frequency_bad_input_fails():
+    print("expecting a settled record and a window past the end to fail")
+    t = uneven_time(3e-6, 0.5e-9, 2e-9, seed=16)
+    slow = np.sin(2 * np.pi * 1.2e6 * t)
+    with pytest.raises(ValueError, match="too few for two periods"):
+        swing_frequency(t, slow, 2e-6, 3e-6)
+    with pytest.raises(ValueError, match="not an ascending span"):
+        swing_frequency(t, slow, 2.5e-6, 3.5e-6)
 
 
 # Settling time

@@ -1,0 +1,69 @@
+# Mismatch summary tests
+
+import numpy as np
+import pytest
+
+from elltune import matching
+
+
+def write_sample(folder, code, ib, rx, alpha):
+    """A match log as the deck echoes it."""
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"code = {code}\nib_ua = {ib}\nrx_kohm = {rx}\nalpha = {alpha}\n")
+
+
+def write_response(folder, code, f0, q):
+    """One codes record of a second-order band-pass with the given f0 and Q."""
+    folder.mkdir(parents=True, exist_ok=True)
+    freq = np.logspace(np.log10(f0) - 1, np.log10(f0) + 1, 2001)
+    s = 1j * freq / f0
+    h = (s / q) / (s * s + s / q + 1)
+    rows = "\n".join(f" {f:.10e} {v.real:.10e} {v.imag:.10e} 0 0" for f, v in zip(freq, h))
+    (folder / f"codes_{code}.txt").write_text(f" frequency v(out) v(out) v(cm) v(cm)\n{rows}\n")
+
+
+def test_spread_of_known_set():
+    print("checking mean and relative sigma of 1, 2, 3")
+    mean, sigma = matching.spread([1.0, 2.0, 3.0])
+    assert mean == pytest.approx(2.0)
+    assert sigma == pytest.approx(0.5)
+
+
+def test_summary_reads_samples_in_order(tmp_path, capsys):
+    print("summarising three samples written out of order")
+    spec = tmp_path / "spec"
+    for number, (ib, f0) in {2: (1.2, 5.5e6), 10: (1.0, 4.5e6), 1: (1.1, 5.0e6)}.items():
+        write_sample(spec / "match" / f"tt_sample_{number}", 5, ib, 11.0, 1.5)
+        write_response(spec / "codes" / f"tt_sample_{number}", 5, f0, 1.41)
+    code, figures = matching.conveyor(spec / "match")
+    assert code == 5
+    assert figures["ib_ua"].tolist() == [1.1, 1.2, 1.0]
+    response = matching.filter_response(spec / "codes", code)
+    assert response["f0_mhz"] == pytest.approx([5.0, 5.5, 4.5], rel=1e-3)
+    assert response["q"] == pytest.approx([1.41] * 3, rel=1e-2)
+    matching.main([str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "3 mismatch samples at tt, code 5" in out
+    assert "f0_mhz" in out and "10.00" in out
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no samples", "no mismatch samples"),
+    ("missing alpha", "does not give alpha"),
+    ("garbled", "cannot read"),
+    ("mixed codes", "different codes"),
+])
+def test_bad_runs_fail(tmp_path, case, message):
+    print(f"expecting {case} to fail")
+    match_dir = tmp_path / "match"
+    match_dir.mkdir()
+    if case != "no samples":
+        write_sample(match_dir / "tt_sample_1", 5, 1.1, 11.0, 1.5)
+        write_sample(match_dir / "tt_sample_2", 6 if case == "mixed codes" else 5, 1.2, 11.5, 1.49)
+    log = match_dir / "tt_sample_2" / "run.log"
+    if case == "missing alpha":
+        log.write_text(log.read_text().replace("alpha = 1.49\n", ""))
+    elif case == "garbled":
+        log.write_text(log.read_text().replace("rx_kohm = 11.5", "rx_kohm = 11.5k"))
+    with pytest.raises(SystemExit, match=message):
+        matching.conveyor(match_dir)

@@ -72,7 +72,8 @@ because the bias follows the 1 ms ramp, so that row does not yet show how fast t
     make test         # unit tests, then the whole sign-off (what CI runs)
 
 `make tune CODE=9` prints the frequency response at one DAC code (0 to 15) and `make corners` runs every corner and
-the mismatch samples. `make layout lvs pex model datasheet` are not built yet and say so.
+the mismatch samples. `make stability` finds the smallest z capacitance for which one CC-CFA wired as a follower is
+stable, at tt, slow_cold and fast_hot (doc/stability.rst). `make layout lvs pex model datasheet` are not built yet and say so.
 
 The project needs `signoff`, the sign-off command installed on the machine, and ngspice with the IHP SG13G2 kit
 under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not met yet are listed, with
@@ -122,6 +123,7 @@ below the specification's 1.41 so that the z-mirror excess phase brings it up. T
 - doc/stack_budget.rst: branch voltages at slow_cold and fast_hot.
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/design_failures.rst: failures met during design, with cause and fix.
+- doc/stability.rst: the smallest z capacitance of the CC-CFA follower at each corner.
 
 ## Bench CPU time
 
