@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/elltune.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test pytest signoff typ tune corners matching stability soa layout picture lvs pex model datasheet
+.PHONY: test pytest signoff typ tune corners matching stability soa layout rules picture lvs pex model datasheet
 
 # Run the unit tests, then the whole sign-off
 test: pytest signoff
@@ -12,7 +12,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: benches/soa.sp layout
+signoff: benches/soa.sp layout rules
 	signoff run signoff/cccfa.toml
 	signoff run $(CONFIG)
 
@@ -55,6 +55,12 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
 	$(KLAYOUT) -r layout/cccfa.py
+
+# Measure LU.b and the wide-metal spacing rules on the drawn core
+RULES_PYTHON := $(or $(PYTHON_EXE),python3)
+
+rules: layout
+	$(RULES_PYTHON) layout/rules.py build/gds/cccfa.gds
 
 picture: layout
 	$(KLAYOUT) -r layout/picture.py

@@ -73,7 +73,26 @@ because the bias follows the 1 ms ramp, so that row does not yet show how fast t
 
 `make tune CODE=9` prints the frequency response at one DAC code (0 to 15) and `make corners` runs every corner and
 the mismatch samples. `make stability` finds the smallest z capacitance for which one CC-CFA wired as a follower is
-stable, at tt, slow_cold and fast_hot (doc/stability.rst). `make layout lvs pex model datasheet` are not built yet and say so.
+stable, at tt, slow_cold and fast_hot (doc/stability.rst). `make model` and `make datasheet` are not built yet and say so.
+
+`make layout` draws the CC-CFA core into build/gds/cccfa.gds. `make rules` then measures two groups of the kit's
+rules on it again with the project's own script (layout/rules.py), and `make test` runs it before the sign-off.
+LU.b (SG13G2 layout rules, section 7.2) requires every part of an N+ active area outside NWell to lie within 20 um
+of a substrate tie, which is P+ active outside NWell. As in the kit's DRC deck, P+ active is Activ under pSD, and
+Activ under nSD.block does not count as N+. The wide-metal rules (sections 5.16, 5.17 and 5.25) set a larger space
+beside a wide line wherever the two run in parallel for longer than the given length.
+
+| Rule | Layer | Space | Beside a line wider than | Parallel run above |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.22 um | 0.3 um | 1 um |
+| M2.e to M5.e | Metal2 to Metal5 | 0.24 um | 0.39 um | 1 um |
+| M1.f to M5.f | Metal1 to Metal5 | 0.6 um | 10 um | 10 um |
+| TM2.bR | TopMetal2 outside IND | 5 um | 5 um | 50 um |
+
+The script prints each violation with its location and exits non-zero on a violation. It also fails when the file
+cannot be read, when it finds no single top cell, or when Activ, pSD or Metal1 is empty. The layer numbers are read
+from the kit's layer table under `PDK_ROOT`. `make rules` runs the script with `$PYTHON_EXE`, which has the klayout
+module, or with python3 if PYTHON_EXE is unset. To check another layout, run `$PYTHON_EXE layout/rules.py FILE.gds`.
 
 The project needs `signoff`, the sign-off command installed on the machine, and ngspice with the IHP SG13G2 kit
 under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not met yet are listed, with
