@@ -38,7 +38,7 @@ corners: layout
 # Spread of IB, Rx, alpha, f0, Q and peak gain over 30 mismatch samples at tt
 matching: layout
 	@mkdir -p build
-	$(SIM) codes match --corner tt --samples 30 --out build/matching | tee build/matching_sim.log
+	$(SIM) tune match --corner tt --samples 30 --at code=5 --out build/matching | tee build/matching_sim.log
 	python3 -m elltune.matching build/matching | tee build/matching.log
 
 # Find the smallest stable z capacitance of the conveyor follower at three corners

@@ -8,12 +8,13 @@ XBIAS vdd 0 iref ia1 ia2 ivcm ptat_bias
 .nodeset v(xbias.e1)=2.6 v(xbias.e2)=2.65 v(xbias.s2)=2.6
 XDAC vdd 0 iref vdd vdd vdd vdd ib1 ib2 tune_dac
 XVCM vdd 0 ivcm vcm vcm_ref
+Vib1 ibc ib1 dc 0
 Vib2 vdd ib2 dc 0
 Via2 vdd ia2 dc 0
 
 * Follower with x tied to w and z on the integrator capacitor it sees in the filter
-XCFA vdd 0 y w z w ib1 ia1 cccfa
-XCZ z 0 cap_cmim w=49.2u l=49.2u
+XCFA vdd 0 y w z w ibc ia1 cccfa
+XCZ z 0 cap_cmim w=49.29u l=49.29u
 Ecm cm 0 vcm 0 1
 Vstep src cm pwl(0 0 24u 0 24.001u 20m)
 Rs src y 1k
@@ -28,8 +29,8 @@ Rtick tick 0 1k
 set wr_singlescale
 set wr_vecnames
 echo "step_time_us = 24"
-save v(w) v(cm)
+save v(w) v(cm) i(vib1)
 tran 1n 26u 23.8u 20n
-wrdata cfa_step.txt v(w) v(cm)
+wrdata cfa_step.txt v(w) v(cm) i(vib1)
 .endc
 .end

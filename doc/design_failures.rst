@@ -192,3 +192,51 @@ By the matching budget (Rx 5%, alpha 3.2%, IB about 4%), sigma f0 is near 4%, so
    of mismatch samples in three tries (the section above) and could not be kept.
 
 Both rows stay printed as unmet with these figures.
+
+Distortion of the drawn core
+----------------------------
+
+The first cut gave -41.5 dBc at tt (CI run of commit d496710). With the loop junctions and sinks built as quads,
+the 2 um2 z mirror and the 8 um2 I1 copies, the thd bench gave -35.4 dBc at tt on the schematic core and -33.3 dBc
+on the extracted core, against -36.
+
+1. Mirror sizes on the schematic core at tt (thd bench, working copies): 1 um2 z mirror with the bias mirrors on
+   rppd -36.9 dBc, 2 um2 z mirror and 8 um2 copies -33.7 dBc, the same with 19 um rppd on the ia line -35.0 dBc.
+   The 2 um2 z mirror alone costs 0.9 dB and the 8 um2 copies alone 2.3 dB (-36.3 and -37.7 dBc with the other
+   mirror at its first-cut size).
+2. The first-cut mirror sizes drawn (z mirror l = 0.65 um, copies 4 um2), extracted and signed off with drc, lvs
+   and pex: -36.0 dBc at tt, -34.6 dBc at slow_cold and -37.3 dBc at fast_hot (thd bench, extracted core). Not
+   kept, because it gives back the alpha matching of the larger mirrors and still misses at slow_cold.
+3. Where the rest goes, at slow_cold on the schematic core with the first-cut mirror sizes (thd bench, working
+   copies): -36.7 dBc as drawn, -36.7 dBc without the bias-mirror degeneration, -36.7 dBc without the ia and nad
+   line degeneration, and -40.0 dBc with the loop junctions and sinks as single instances in the first-cut ratios.
+   The quads cost 3.3 dB and the extracted wiring a further 2.1 dB.
+
+The loss is most likely dynamic, which these runs suggest but do not prove: every unit of a quad runs at a quarter
+of the current, so the junction capacitance of the loop and sink nodes grows fourfold against the same gm, and
+poles that follow the signal current at p, t, m and zc shift its phase. By its sinh law the x terminal alone would
+give about -45 dBc at the 2 uA peak x current. Doubling IB with C1 and C2 would double those poles against f0,
+within the supply budget (0.295 of 0.5 mA), but it needs the DAC output and every degeneration resistor of the
+core rescaled and the core redrawn. The row stays in the pending list with the figure of the kept design.
+
+Operating point of the mismatch samples on the extracted core
+-------------------------------------------------------------
+
+With the extracted core, sample 4 of the codes bench at tt lost its operating point. gmin and source stepping
+ended with NaN on every node (ngspice's VBIC temperature limiter reported a NaN first), the trouble report named
+the single npn of the PTAT core (xq1), and each code's transient fallback ran until the 30 minute time-out. Plain
+ngspice op runs of the failing samples at code 0, outside CI, and codes runs with 10 samples at tt tried these in
+turn:
+
+1. selft=0 on every extracted npn13G2 (the extraction drops it), selft=1 on every npn, and the 34 extracted dummy
+   npn13G2 (all pins on vss) removed: the failing sample failed each time.
+2. rshunt = 1e12 (1 Tohm from every node to ground) in the sign-off options: samples 4 and 6 converged, and IB moved
+   by 0.053% at every code (codes bench at tt with and without it), but sample 9 lost its operating point.
+3. rshunt = 1e12 with gmin = 1e-10, which converged sample 9 alone: samples 4 and 8 lost their operating points.
+   Sample 8 converged without noopiter, sample 4 did not.
+4. An operating-point guess (.nodeset) on the three PTAT emitter nodes, one Vbe below vdd, with the sign-off options
+   unchanged: sample 4 converged at every code.
+
+Fix: every bench that starts from the operating point includes the emitter guess (benches/bias_guess.inc). ngspice
+releases a nodeset before it accepts the solution, and the ramp benches, which prove the start-up, do not use it.
+Which device first gave the NaN was not found.

@@ -173,8 +173,8 @@ the run that covers it. Rows still open are listed in the pending file.
      - The step time and the nominal code stood in two or three files each, and the blocks are written in two
        styles.
      - costs upkeep
-     - The decks print step_time_us, nominal_code and ramp_end_us, and the post scripts read them. The blocks
-       still use two naming styles (open).
+     - The decks print step_time_us, nominal_code and ramp_end_us, and the post scripts read them. Every block
+       uses lowercase instance names that say what the device does, with the reason for its size beside it.
      - tests of the post checks
    * - F11
      - make typ stopped on a fresh clone because build/ did not exist.

@@ -47,11 +47,11 @@ def conveyor(match_dir):
     return int(codes.pop()), {name: np.array([row[name] for row in rows]) for name in ("ib_ua", "rx_kohm", "alpha")}
 
 
-def filter_response(codes_dir, code):
-    """f0, Q and peak gain of each sample at one code from the codes bench."""
+def filter_response(tune_dir):
+    """f0, Q and peak gain of each sample from the tune bench, run at the match bench's code."""
     f0, q, gain = [], [], []
-    for folder in sample_folders(codes_dir):
-        data = read_wrdata(folder / f"codes_{code}.txt")
+    for folder in sample_folders(tune_dir):
+        data = read_wrdata(folder / "tune.txt")
         peak = measure.bandpass_peak(data["frequency"], data["v(out)"] - data["v(cm)"])
         f0.append(peak.f0 / 1e6)
         q.append(peak.q)
@@ -77,10 +77,10 @@ def main(argv=None):
     # Read the conveyor figures, then the filter at the same code
     print(f"matching: reading {spec}", file=sys.stderr)
     code, figures = conveyor(spec / "match")
-    response = filter_response(spec / "codes", code)
+    response = filter_response(spec / "tune")
     count = len(figures["ib_ua"])
     if len(response["q"]) != count:
-        raise SystemExit(f"matching: {count} match samples but {len(response['q'])} codes samples")
+        raise SystemExit(f"matching: {count} match samples but {len(response['q'])} tune samples")
 
     # Print one line a figure
     print(f"{count} mismatch samples at tt, code {code}")

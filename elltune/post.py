@@ -163,9 +163,20 @@ def step(args):
 
 def cfa_step(args):
     folder = run_dir()
-    data = read_wrdata(folder / "cfa_step.txt")
+    check_operating_point(folder)
     step_time = 1e-6 * logged_value(folder, "step_time_us")
-    emit("overshoot_pct", measure.overshoot_pct(data["time"], difference(data, "v(w)"), step_time, data["time"][-1]))
+    try:
+        data = read_wrdata(folder / "cfa_step.txt")
+        time = data["time"]
+        current = data["i(vib1)"]
+    except (ValueError, KeyError) as error:
+        raise SystemExit(f"post: cfa_step.txt cannot be used: {error}") from None
+
+    # Refuse a dead bias before reading the step
+    bias = 1e6 * float(np.interp(step_time, time, current))
+    check_bias([bias])
+    emit("ib_ua", bias)
+    emit("overshoot_pct", measure.overshoot_pct(time, difference(data, "v(w)"), step_time, time[-1]))
 
 
 def stability(args):

@@ -2,188 +2,190 @@
 
 .subckt cccfa vdd vss y x z w ib ia
 
-* Conveyor bias from ib
+* Bias the loop from ib
 * ib carries IB from the DAC. Every loop half runs at 2 IB, so the x law is 4 IB sinh(v/2VT) and Rx = VT/2IB.
-* Each unit stands on 100 kohm of rppd (0.1 V at 1 uA), which cuts its Vt mismatch and noise in IB about fourfold.
 * Every rppd is folded to the row it is drawn in, at the kit's effective length of its straight or 7-bend form within 0.1%.
-XMPB ib ib sb vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRPB sb vdd vss rppd w=0.5u l=11.46u b=15
-XMPP1 sp ib sp1 vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRPP1 sp1 vdd vss rppd w=0.5u l=11.46u b=15
-XMPP2 sp ib sp2 vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRPP2 sp2 vdd vss rppd w=0.5u l=11.46u b=15
-XMPT1 st ib st1 vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRPT1 st1 vdd vss rppd w=0.5u l=11.46u b=15
-XMPT2 st ib st2 vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRPT2 st2 vdd vss rppd w=0.5u l=11.46u b=15
-XMPN1 sn ib sn1 vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRPN1 sn1 vdd vss rppd w=0.5u l=11.46u b=15
-XMPN2 sn ib sn2 vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRPN2 sn2 vdd vss rppd w=0.5u l=11.46u b=15
-* P and G sit one Vbe above vcm, so the top sources get a cascode only where 3.0 V at -20 C leaves room
-XMPPC p vcasp sp vdd sg13_hv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMPTC t vcasp st vdd sg13_hv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMPNC nbd vcasp sn vdd sg13_hv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNBD nbd nbd sbd vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRNBD sbd vss vss rppd w=0.5u l=4.145u b=19
-XMNBE e1 nbd sbe vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRNBE sbe vss vss rppd w=0.5u l=4.69u b=17
+xdiode_ib ib ib sb vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; one unit takes IB
+xdeg_ib sb vdd vss rppd w=0.5u l=11.46u b=15 ; 100 kohm (0.1 V at 1 uA) cuts Vt mismatch and noise in IB about fourfold
+xsource_p1 sp ib sp1 vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two units give p its 2 IB
+xdeg_p1 sp1 vdd vss rppd w=0.5u l=11.46u b=15 ; 100 kohm
+xsource_p2 sp ib sp2 vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; second unit
+xdeg_p2 sp2 vdd vss rppd w=0.5u l=11.46u b=15 ; 100 kohm
+xsource_t1 st ib st1 vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two units give t its 2 IB
+xdeg_t1 st1 vdd vss rppd w=0.5u l=11.46u b=15 ; 100 kohm
+xsource_t2 st ib st2 vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; second unit
+xdeg_t2 st2 vdd vss rppd w=0.5u l=11.46u b=15 ; 100 kohm
+xsource_n1 sn ib sn1 vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two units give nbd its 2 IB
+xdeg_n1 sn1 vdd vss rppd w=0.5u l=11.46u b=15 ; 100 kohm
+xsource_n2 sn ib sn2 vdd sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; second unit
+xdeg_n2 sn2 vdd vss rppd w=0.5u l=11.46u b=15 ; 100 kohm
 
-* Buffer and cascode bias from ia
+* Cascode the top sources
+* P and G sit one Vbe above vcm, so the top sources get a cascode only where 3.0 V at -20 C leaves room.
+xcasc_p p vcasp sp vdd sg13_hv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; cascode of the two p units
+xcasc_t t vcasp st vdd sg13_hv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; cascode of the two t units
+xcasc_n nbd vcasp sn vdd sg13_hv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; cascode of the two n units
+
+* Mirror 2 IB onto e1
+xdiode_nbd nbd nbd sbd vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; diode for the 2 IB of the n units
+xdeg_nbd sbd vss vss rppd w=0.5u l=4.145u b=19 ; two more bends than xdeg_e1 to stay short over the buffer npn block
+xsink_e1 e1 nbd sbe vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as the diode
+xdeg_e1 sbe vss vss rppd w=0.5u l=4.69u b=17 ; degenerates the e1 sink
+
+* Bias the buffer and the cascodes from ia
 * The buffer's Vbe sum passes the nad line's relative current noise to w three times over, so every unit of the
-* ia and nad lines stands on rppd: 10 kohm on the pMOS side and 5 kohm on the nMOS side, 0.2 and 0.1 V at the
-* 20 uA of CFA2, a quarter of that in CFA1. The Ea sinks keep 0.3 V at slow_cold.
-XMPA ia ia ra vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRPA ra vdd vss rppd w=0.5u l=9.14u b=1
-XMPAV vcas ia rav vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRPAV rav vdd vss rppd w=0.5u l=9.14u b=1
-XMPAN nad ia ran vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRPAN ran vdd vss rppd w=0.5u l=9.14u b=1
-XMPAG1 g ia rag1 vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRPAG1 rag1 vdd vss rppd w=0.5u l=9.14u b=1
-XMPAG2 g ia rag2 vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRPAG2 rag2 vdd vss rppd w=0.5u l=9.14u b=1
-XMPAG3 g ia rag3 vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRPAG3 rag3 vdd vss rppd w=0.5u l=9.14u b=1
-XMPAG4 g ia rag4 vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRPAG4 rag4 vdd vss rppd w=0.5u l=9.14u b=1
-XMNAD nad nad rnd vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAD rnd vss vss rppd w=0.5u l=4.44u b=1
-XMNAV vcasp nad rnv vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAV rnv vss vss rppd w=0.5u l=4.44u b=1
+* ia and nad lines stands on rppd.
+xdiode_ia ia ia ra vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; ia unit
+xdeg_ia ra vdd vss rppd w=0.5u l=9.14u b=1 ; 10 kohm, 0.2 V at the 20 uA of CFA2 and a quarter of that in CFA1
+xsource_vcas vcas ia rav vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; ia unit
+xdeg_vcas rav vdd vss rppd w=0.5u l=9.14u b=1 ; 10 kohm
+xsource_nad nad ia ran vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; ia unit
+xdeg_source_nad ran vdd vss rppd w=0.5u l=9.14u b=1 ; 10 kohm
+xsource_g1 g ia rag1 vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; four units run Qb and Qc
+xdeg_g1 rag1 vdd vss rppd w=0.5u l=9.14u b=1 ; 10 kohm
+xsource_g2 g ia rag2 vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; ia unit
+xdeg_g2 rag2 vdd vss rppd w=0.5u l=9.14u b=1 ; 10 kohm
+xsource_g3 g ia rag3 vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; ia unit
+xdeg_g3 rag3 vdd vss rppd w=0.5u l=9.14u b=1 ; 10 kohm
+xsource_g4 g ia rag4 vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; ia unit
+xdeg_g4 rag4 vdd vss rppd w=0.5u l=9.14u b=1 ; 10 kohm
+xdiode_nad nad nad rnd vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_nad rnd vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm, 0.1 V at the 20 uA of CFA2
+xsink_vcasp vcasp nad rnv vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_vcasp rnv vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
 
-* pMOS cascode bias, two Vsg below vdd
-XMPV1 vcp1 vcp1 vdd vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMPV2 vcasp vcasp vcp1 vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XCVP vdd vcasp cap_cmim w=7u l=7u
+* Set the pMOS cascode bias two Vsg below vdd
+xvcasp_1 vcp1 vcp1 vdd vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; first Vsg
+xvcasp_2 vcasp vcasp vcp1 vdd sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; second Vsg
+xcap_vcasp vdd vcasp cap_cmim w=7u l=7u ; decouples the cascode gate
 
-* npn collector level
+* Set the npn collector level
 * vk1 sits a PTAT drop above y, because Qg and QC cancel. Q1, the x and z sinks and every follower
 * collector therefore ride on the input level, so no npn Vce follows vdd, also while vcm is still low.
-XQG vrail y yg vss npn13G2 Nx=1 selft=0
-XMNAG1 yg nad rng1 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAG1 rng1 vss vss rppd w=0.5u l=4.44u b=1
-XMNAG2 yg nad rng2 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAG2 rng2 vss vss rppd w=0.5u l=4.44u b=1
-XMNC vcas vcas vk1 vss sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* One bent resistor, because nodes between rppd in series can go singular while the operating point is searched
-XRC vk1 vk5 vss rppd w=0.5u l=6.235u b=27
-XQC vk5 vk5 yg vss npn13G2 Nx=1 selft=0
-XCVC vcas vss cap_cmim w=7u l=7u
-XMNR vdd vcas vrail vss sg13_hv_nmos w=40u l=0.5u ad=13.6p as=13.6p pd=80.7u ps=80.7u
+xqg vrail y yg vss npn13G2 Nx=1 selft=0 ; one unit, cancels QC
+xsink_yg1 yg nad rng1 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_yg1 rng1 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
+xsink_yg2 yg nad rng2 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_yg2 rng2 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
+xdiode_vcas vcas vcas vk1 vss sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; one Vgs from vcas down to vk1
+* One bent resistor, because nodes between rppd in series can go singular while the operating point is searched.
+xptat vk1 vk5 vss rppd w=0.5u l=6.235u b=27 ; sets the PTAT drop of vk1 above y
+xqc vk5 vk5 yg vss npn13G2 Nx=1 selft=0 ; one unit, cancels Qg
+xcap_vcas vcas vss cap_cmim w=7u l=7u ; decouples the cascode gate
+xrail vdd vcas vrail vss sg13_hv_nmos w=40u l=0.5u ad=13.6p as=13.6p pd=80.7u ps=80.7u ; follower, carries every collector on vrail
 
-* Source half of the x stage
+* Build the source half of the x stage
 * Qy1 carries a copy of I1, so the two junctions Qy1 and Q1 share the x-y voltage and I1 = 2IB exp(-v/2VT).
 * Only Q1 stacks between x and its collector cascode.
 * Every loop junction is a quad of unit instances, because the kit draws each instance's emitter area on its own.
-XQD11 p p p2 vss npn13G2 nx=1 selft=0
-XQD12 p p p2 vss npn13G2 nx=1 selft=0
-XQD13 p p p2 vss npn13G2 nx=1 selft=0
-XQD14 p p p2 vss npn13G2 nx=1 selft=0
-XQD21 p2 p2 e1 vss npn13G2 nx=1 selft=0
-XQD22 p2 p2 e1 vss npn13G2 nx=1 selft=0
-XQD23 p2 p2 e1 vss npn13G2 nx=1 selft=0
-XQD24 p2 p2 e1 vss npn13G2 nx=1 selft=0
-XQY1 vrail y e1 vss npn13G2 nx=1 selft=0
-XQY2 vrail y e1 vss npn13G2 nx=1 selft=0
-XQY3 vrail y e1 vss npn13G2 nx=1 selft=0
-XQY4 vrail y e1 vss npn13G2 nx=1 selft=0
-XQ11 kc p x vss npn13G2 nx=1 selft=0
-XQ12 kc p x vss npn13G2 nx=1 selft=0
-XQ13 kc p x vss npn13G2 nx=1 selft=0
-XQ14 kc p x vss npn13G2 nx=1 selft=0
-XMNK zd vcas kc vss sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xqd1_1 p p p2 vss npn13G2 nx=1 selft=0 ; quad unit
+xqd1_2 p p p2 vss npn13G2 nx=1 selft=0 ; quad unit
+xqd1_3 p p p2 vss npn13G2 nx=1 selft=0 ; quad unit
+xqd1_4 p p p2 vss npn13G2 nx=1 selft=0 ; quad unit
+xqd2_1 p2 p2 e1 vss npn13G2 nx=1 selft=0 ; quad unit
+xqd2_2 p2 p2 e1 vss npn13G2 nx=1 selft=0 ; quad unit
+xqd2_3 p2 p2 e1 vss npn13G2 nx=1 selft=0 ; quad unit
+xqd2_4 p2 p2 e1 vss npn13G2 nx=1 selft=0 ; quad unit
+xqy1_1 vrail y e1 vss npn13G2 nx=1 selft=0 ; quad unit
+xqy1_2 vrail y e1 vss npn13G2 nx=1 selft=0 ; quad unit
+xqy1_3 vrail y e1 vss npn13G2 nx=1 selft=0 ; quad unit
+xqy1_4 vrail y e1 vss npn13G2 nx=1 selft=0 ; quad unit
+xq1_1 kc p x vss npn13G2 nx=1 selft=0 ; quad unit
+xq1_2 kc p x vss npn13G2 nx=1 selft=0 ; quad unit
+xq1_3 kc p x vss npn13G2 nx=1 selft=0 ; quad unit
+xq1_4 kc p x vss npn13G2 nx=1 selft=0 ; quad unit
+xcasc_q1 zd vcas kc vss sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; collector cascode of Q1
 
-* z mirror, alpha = 3/2
-* 2 um2 devices, twice the first cut's area, about halve the mirror's share of the alpha spread. Their lower
-* pole lifts Q evenly over the codes, and the C1/C2 trim takes that up.
-XMZA1 zd zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMZA2 zd zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMZB1 zo zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMZB2 zo zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMZB3 zo zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMZC1 zi zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMZC2 zi zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMZBC z vcasp zo vdd sg13_hv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMZCC nid vcasp zi vdd sg13_hv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Mirror z with alpha = 3/2
+* The lower pole of the 2 um2 devices lifts Q evenly over the codes, and the C1/C2 trim takes that up.
+xmirror_in1 zd zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2 um2, twice the first cut, about halves the mirror's share of the alpha spread
+xmirror_in2 zd zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two input units
+xmirror_out1 zo zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; three output units for alpha = 3/2
+xmirror_out2 zo zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; output unit
+xmirror_out3 zo zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; output unit
+xmirror_copy1 zi zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two units copy I1 to nid
+xmirror_copy2 zi zd vdd vdd sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy unit
+xcasc_out z vcasp zo vdd sg13_hv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.7u ps=12.7u ; cascode, wide in step with its three units
+xcasc_copy nid vcasp zi vdd sg13_hv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; cascode of the two copy units
 
-* Copies of I1 into the loop
-* 8 um2 devices, for a copy error near 2% at 2 IB.
-XMNID nid nid vss vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNIE e1 nid vss vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNIM m nid vss vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Copy I1 into the loop
+xcopy_in nid nid vss vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 8 um2 for a copy error near 2% at 2 IB
+xcopy_e1 e1 nid vss vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as the diode
+xcopy_m m nid vss vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as the diode
 
-* Sink half of the x stage
-* QA is two quads, so QA QB against Q3 and the two-quad Q2 gives I2 = (2IB)^2 / I1. QZ is three quads, so alpha = 3/2.
-XQB1 t t t2 vss npn13G2 nx=1 selft=0
-XQB2 t t t2 vss npn13G2 nx=1 selft=0
-XQB3 t t t2 vss npn13G2 nx=1 selft=0
-XQB4 t t t2 vss npn13G2 nx=1 selft=0
-XQA1 t2 t2 vss vss npn13G2 nx=1 selft=0
-XQA2 t2 t2 vss vss npn13G2 nx=1 selft=0
-XQA3 t2 t2 vss vss npn13G2 nx=1 selft=0
-XQA4 t2 t2 vss vss npn13G2 nx=1 selft=0
-XQA5 t2 t2 vss vss npn13G2 nx=1 selft=0
-XQA6 t2 t2 vss vss npn13G2 nx=1 selft=0
-XQA7 t2 t2 vss vss npn13G2 nx=1 selft=0
-XQA8 t2 t2 vss vss npn13G2 nx=1 selft=0
-XQ31 vrail t m vss npn13G2 nx=1 selft=0
-XQ32 vrail t m vss npn13G2 nx=1 selft=0
-XQ33 vrail t m vss npn13G2 nx=1 selft=0
-XQ34 vrail t m vss npn13G2 nx=1 selft=0
-XQ21 xc m vss vss npn13G2 nx=1 selft=0
-XQ22 xc m vss vss npn13G2 nx=1 selft=0
-XQ23 xc m vss vss npn13G2 nx=1 selft=0
-XQ24 xc m vss vss npn13G2 nx=1 selft=0
-XQ25 xc m vss vss npn13G2 nx=1 selft=0
-XQ26 xc m vss vss npn13G2 nx=1 selft=0
-XQ27 xc m vss vss npn13G2 nx=1 selft=0
-XQ28 xc m vss vss npn13G2 nx=1 selft=0
-XQZ1 zc m vss vss npn13G2 nx=1 selft=0
-XQZ2 zc m vss vss npn13G2 nx=1 selft=0
-XQZ3 zc m vss vss npn13G2 nx=1 selft=0
-XQZ4 zc m vss vss npn13G2 nx=1 selft=0
-XQZ5 zc m vss vss npn13G2 nx=1 selft=0
-XQZ6 zc m vss vss npn13G2 nx=1 selft=0
-XQZ7 zc m vss vss npn13G2 nx=1 selft=0
-XQZ8 zc m vss vss npn13G2 nx=1 selft=0
-XQZ9 zc m vss vss npn13G2 nx=1 selft=0
-XQZ10 zc m vss vss npn13G2 nx=1 selft=0
-XQZ11 zc m vss vss npn13G2 nx=1 selft=0
-XQZ12 zc m vss vss npn13G2 nx=1 selft=0
-* Cascodes on vk1 hold both collectors near 0.6 V and equal, so x and z may swing or float up safely
-XMNX x vk1 xc vss sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNZ z vk1 zc vss sg13_hv_nmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.7u ps=12.7u
+* Build the sink half of the x stage
+* QA QB against Q3 and the two-quad Q2 gives I2 = (2IB)^2 / I1.
+xqb_1 t t t2 vss npn13G2 nx=1 selft=0 ; quad unit
+xqb_2 t t t2 vss npn13G2 nx=1 selft=0 ; quad unit
+xqb_3 t t t2 vss npn13G2 nx=1 selft=0 ; quad unit
+xqb_4 t t t2 vss npn13G2 nx=1 selft=0 ; quad unit
+xqa_1 t2 t2 vss vss npn13G2 nx=1 selft=0 ; two quads against the two-quad Q2
+xqa_2 t2 t2 vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xqa_3 t2 t2 vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xqa_4 t2 t2 vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xqa_5 t2 t2 vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xqa_6 t2 t2 vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xqa_7 t2 t2 vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xqa_8 t2 t2 vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xq3_1 vrail t m vss npn13G2 nx=1 selft=0 ; quad unit
+xq3_2 vrail t m vss npn13G2 nx=1 selft=0 ; quad unit
+xq3_3 vrail t m vss npn13G2 nx=1 selft=0 ; quad unit
+xq3_4 vrail t m vss npn13G2 nx=1 selft=0 ; quad unit
+xq2_1 xc m vss vss npn13G2 nx=1 selft=0 ; two quads, loop junction and x sink
+xq2_2 xc m vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xq2_3 xc m vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xq2_4 xc m vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xq2_5 xc m vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xq2_6 xc m vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xq2_7 xc m vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xq2_8 xc m vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+xqz_1 zc m vss vss npn13G2 nx=1 selft=0 ; three quads against the two of Q2 for alpha = 3/2
+xqz_2 zc m vss vss npn13G2 nx=1 selft=0 ; unit of three quads
+xqz_3 zc m vss vss npn13G2 nx=1 selft=0 ; unit of three quads
+xqz_4 zc m vss vss npn13G2 nx=1 selft=0 ; unit of three quads
+xqz_5 zc m vss vss npn13G2 nx=1 selft=0 ; unit of three quads
+xqz_6 zc m vss vss npn13G2 nx=1 selft=0 ; unit of three quads
+xqz_7 zc m vss vss npn13G2 nx=1 selft=0 ; unit of three quads
+xqz_8 zc m vss vss npn13G2 nx=1 selft=0 ; unit of three quads
+xqz_9 zc m vss vss npn13G2 nx=1 selft=0 ; unit of three quads
+xqz_10 zc m vss vss npn13G2 nx=1 selft=0 ; unit of three quads
+xqz_11 zc m vss vss npn13G2 nx=1 selft=0 ; unit of three quads
+xqz_12 zc m vss vss npn13G2 nx=1 selft=0 ; unit of three quads
 
-* Buffer, w follows z
+* Cascode the x and z sinks
+* Cascodes on vk1 hold both collectors near 0.6 V and equal, so x and z may swing or float up safely.
+xcasc_x x vk1 xc vss sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; holds xc near 0.6 V
+xcasc_z z vk1 zc vss sg13_hv_nmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.7u ps=12.7u ; wide in step with the three quads of QZ
+
+* Buffer z onto w
 * Down through Qa, up through Qb and Qc, down through Qd. Equal currents cancel the four Vbe.
-XQBA vrail z ea vss npn13G2 Nx=1 selft=0
-XQBB f f ea vss npn13G2 Nx=1 selft=0
-XQBC g g f vss npn13G2 Nx=1 selft=0
-XQBD vrail g w vss npn13G2 Nx=1 selft=0
-XMNAE1 ea nad rne1 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAE1 rne1 vss vss rppd w=0.5u l=4.44u b=1
-XMNAE2 ea nad rne2 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAE2 rne2 vss vss rppd w=0.5u l=4.44u b=1
-XMNAE3 ea nad rne3 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAE3 rne3 vss vss rppd w=0.5u l=4.44u b=1
-XMNAE4 ea nad rne4 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAE4 rne4 vss vss rppd w=0.5u l=4.44u b=1
-XMNAE5 ea nad rne5 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAE5 rne5 vss vss rppd w=0.5u l=4.44u b=1
-XMNAE6 ea nad rne6 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAE6 rne6 vss vss rppd w=0.5u l=4.44u b=1
-XMNAE7 ea nad rne7 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAE7 rne7 vss vss rppd w=0.5u l=4.44u b=1
-XMNAE8 ea nad rne8 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAE8 rne8 vss vss rppd w=0.5u l=4.44u b=1
-XMNAW1 w nad rnw1 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAW1 rnw1 vss vss rppd w=0.5u l=4.44u b=1
-XMNAW2 w nad rnw2 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAW2 rnw2 vss vss rppd w=0.5u l=4.44u b=1
-XMNAW3 w nad rnw3 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAW3 rnw3 vss vss rppd w=0.5u l=4.44u b=1
-XMNAW4 w nad rnw4 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRNAW4 rnw4 vss vss rppd w=0.5u l=4.44u b=1
+xbuffer_a vrail z ea vss npn13G2 Nx=1 selft=0 ; one unit, like Qb, Qc and Qd
+xbuffer_b f f ea vss npn13G2 Nx=1 selft=0 ; one unit
+xbuffer_c g g f vss npn13G2 Nx=1 selft=0 ; one unit
+xbuffer_d vrail g w vss npn13G2 Nx=1 selft=0 ; one unit
+xsink_ea1 ea nad rne1 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; eight units less the four on g leave four in Qa
+xdeg_ea1 rne1 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm, the Ea sinks keep 0.3 V at slow_cold
+xsink_ea2 ea nad rne2 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_ea2 rne2 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
+xsink_ea3 ea nad rne3 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_ea3 rne3 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
+xsink_ea4 ea nad rne4 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_ea4 rne4 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
+xsink_ea5 ea nad rne5 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_ea5 rne5 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
+xsink_ea6 ea nad rne6 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_ea6 rne6 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
+xsink_ea7 ea nad rne7 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_ea7 rne7 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
+xsink_ea8 ea nad rne8 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_ea8 rne8 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
+xsink_w1 w nad rnw1 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; four units run Qd
+xdeg_w1 rnw1 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
+xsink_w2 w nad rnw2 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_w2 rnw2 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
+xsink_w3 w nad rnw3 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_w3 rnw3 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
+xsink_w4 w nad rnw4 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; nad unit
+xdeg_w4 rnw4 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
 
 .ends cccfa

@@ -12,14 +12,14 @@ def write_sample(folder, code, ib, rx, alpha):
     (folder / "run.log").write_text(f"code = {code}\nib_ua = {ib}\nrx_kohm = {rx}\nalpha = {alpha}\n")
 
 
-def write_response(folder, code, f0, q):
-    """One codes record of a second-order band-pass with the given f0 and Q."""
+def write_response(folder, f0, q):
+    """One tune record of a second-order band-pass with the given f0 and Q."""
     folder.mkdir(parents=True, exist_ok=True)
     freq = np.logspace(np.log10(f0) - 1, np.log10(f0) + 1, 2001)
     s = 1j * freq / f0
     h = (s / q) / (s * s + s / q + 1)
     rows = "\n".join(f" {f:.10e} {v.real:.10e} {v.imag:.10e} 0 0" for f, v in zip(freq, h))
-    (folder / f"codes_{code}.txt").write_text(f" frequency v(out) v(out) v(cm) v(cm)\n{rows}\n")
+    (folder / "tune.txt").write_text(f" frequency v(out) v(out) v(cm) v(cm)\n{rows}\n")
 
 
 def test_spread_of_known_set():
@@ -34,11 +34,11 @@ def test_summary_reads_samples_in_order(tmp_path, capsys):
     spec = tmp_path / "spec"
     for number, (ib, f0) in {2: (1.2, 5.5e6), 10: (1.0, 4.5e6), 1: (1.1, 5.0e6)}.items():
         write_sample(spec / "match" / f"tt_sample_{number}", 5, ib, 11.0, 1.5)
-        write_response(spec / "codes" / f"tt_sample_{number}", 5, f0, 1.41)
+        write_response(spec / "tune" / f"tt_sample_{number}", f0, 1.41)
     code, figures = matching.conveyor(spec / "match")
     assert code == 5
     assert figures["ib_ua"].tolist() == [1.1, 1.2, 1.0]
-    response = matching.filter_response(spec / "codes", code)
+    response = matching.filter_response(spec / "tune")
     assert response["f0_mhz"] == pytest.approx([5.0, 5.5, 4.5], rel=1e-3)
     assert response["q"] == pytest.approx([1.41] * 3, rel=1e-2)
     matching.main([str(tmp_path)])

@@ -224,22 +224,22 @@ def test_noise_sources_group_units_and_skip_mechanisms(tmp_path):
     print("grouping two units of one source and leaving out their separate mechanisms")
     (tmp_path / "noise_sources.txt").write_text(
         "onoise_total = 1.0e-04\n"
-        "onoise_total_n.xdut.xcfa1.xrpp1.nr1 = 3.0e-05\n"
-        "onoise_total_n.xdut.xcfa1.xrpp1.nr1_body = 2.9e-05\n"
-        "onoise_total_n.xdut.xcfa1.xrpp2.nr1 = 4.0e-05\n"
-        "onoise_total_q.xdut.xcfa2.xq11.qnpn13g2 = 1.0e-05\n"
-        "onoise_total_q.xdut.xcfa2.xq11.qnpn13g2_ic = 9.0e-06\n"
-        "onoise_total_n.xdut.xcfa2.xmnad.nsg13_hv_nmos = 2.0e-05\n")
+        "onoise_total_n.xdut.xcfa1.xdeg_p1.nr1 = 3.0e-05\n"
+        "onoise_total_n.xdut.xcfa1.xdeg_p1.nr1_body = 2.9e-05\n"
+        "onoise_total_n.xdut.xcfa1.xdeg_p2.nr1 = 4.0e-05\n"
+        "onoise_total_q.xdut.xcfa2.xq1_1.qnpn13g2 = 1.0e-05\n"
+        "onoise_total_q.xdut.xcfa2.xq1_1.qnpn13g2_ic = 9.0e-06\n"
+        "onoise_total_n.xdut.xcfa2.xdiode_nad.nsg13_hv_nmos = 2.0e-05\n")
     sources = post.noise_sources(tmp_path / "noise_sources.txt")
-    assert sources["n.xdut.xcfa1.xrpp"] == pytest.approx(5.0e-05)
-    assert sources["q.xdut.xcfa2.xq"] == pytest.approx(1.0e-05)
-    assert sources["n.xdut.xcfa2.xmnad"] == pytest.approx(2.0e-05)
+    assert sources["n.xdut.xcfa1.xdeg_p"] == pytest.approx(5.0e-05)
+    assert sources["q.xdut.xcfa2.xq1_"] == pytest.approx(1.0e-05)
+    assert sources["n.xdut.xcfa2.xdiode_nad"] == pytest.approx(2.0e-05)
     assert len(sources) == 3
 
 
 @pytest.mark.parametrize("text, message", [
     ("onoise_total = 1.0e-04\n", "no device noise totals"),
-    ("onoise_total_n.xdut.xcfa1.xrpp1.nr1 = 3.0e-05x\n", "line 1"),
+    ("onoise_total_n.xdut.xcfa1.xdeg_p1.nr1 = 3.0e-05x\n", "line 1"),
 ])
 def test_noise_sources_refuse_bad_records(tmp_path, text, message):
     print(f"expecting '{message}'")
