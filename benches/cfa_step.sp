@@ -4,8 +4,6 @@ Vdd vdd 0 dc {vdd}
 
 * Bias at the top code, the widest loop bandwidth
 XBIAS vdd 0 iref ia1 ia2 ivcm ptat_bias
-* Operating-point guess for the PTAT core, as in the bias_guess include of the filter benches
-.nodeset v(xbias.e1)=2.6 v(xbias.e2)=2.65 v(xbias.s2)=2.6
 XDAC vdd 0 iref vdd vdd vdd vdd ib1 ib2 tune_dac
 XVCM vdd 0 ivcm vcm vcm_ref
 Vib1 ibc ib1 dc 0

@@ -1,7 +1,6 @@
 * Elltune tuning codes
 .include spice/elltune.spice
 .include benches/fixture.inc
-.include benches/bias_guess.inc
 Vdd vdd 0 {vdd}
 Vsig src cm dc 0 ac 1
 
@@ -11,7 +10,8 @@ set wr_vecnames
 save v(out) v(cm) v(vcm) v(in)
 
 * Sweep every code
-* The bias current is read from the operating point, so the post check can refuse a dead bias.
+* The bias current is read from the operating point, so the post check can refuse a dead bias. A code without a
+* live bias ends the sweep, because each further failed operating point costs minutes and the run is void anyway.
 let i = 0
 while i < 16
   alterparam code = $&const.i
@@ -20,9 +20,14 @@ while i < 16
   let ibu = 1e6*@n.xdut.xdac.xcasc2.nsg13_hv_nmos[ids]
   set n = $&const.i
   echo "ib_code{$n}_ua = $&ibu"
-  ac dec 60 8e5 3e7
-  wrdata codes_{$n}.txt v(out) v(cm) v(vcm) v(in)
-  let const.i = const.i + 1
+  if ibu > 0.05
+    ac dec 60 8e5 3e7
+    wrdata codes_{$n}.txt v(out) v(cm) v(vcm) v(in)
+    let const.i = const.i + 1
+  else
+    echo "codes: no live bias at code $n, sweep stopped"
+    let const.i = 16
+  end
 end
 .endc
 .end

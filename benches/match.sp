@@ -12,8 +12,6 @@ Ed3 d3 0 vdd 0 {bit3}
 
 * Bias blocks as in the filter
 XBIAS vdd 0 iref ia1 ia2 ivcm ptat_bias
-* Operating-point guess for the PTAT core, as in the bias_guess include of the filter benches
-.nodeset v(xbias.e1)=2.6 v(xbias.e2)=2.65 v(xbias.s2)=2.6
 XDAC vdd 0 iref d0 d1 d2 d3 ib1 ib2 tune_dac
 XVCM vdd 0 ivcm vcm vcm_ref
 Vib1 ibc ib1 dc 0

@@ -1,7 +1,6 @@
 * Elltune step response
 .include spice/elltune.spice
 .include benches/fixture.inc
-.include benches/bias_guess.inc
 * Start from the operating point, which the bias holds at every corner, with no supply ramp
 Vdd vdd 0 dc {vdd}
 Vsig src cm dc 0 ac 1 pwl(0 0 24u 0 24.001u 20m)

@@ -1,7 +1,6 @@
 * Elltune supply current
 .include spice/elltune.spice
 .include benches/fixture.inc
-.include benches/bias_guess.inc
 * Start from the operating point, which the bias holds at every corner, with no supply ramp
 Vdd vdd 0 dc {vdd}
 Vsig src cm dc 0

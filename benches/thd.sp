@@ -1,7 +1,6 @@
 * Elltune distortion at 5 MHz
 .include spice/elltune.spice
 .include benches/fixture.inc
-.include benches/bias_guess.inc
 * Start from the operating point, which the bias holds at every corner, with no supply ramp
 Vdd vdd 0 dc {vdd}
 Vsig src cm dc 0 ac 1 sin(0 10m 5meg 20u)

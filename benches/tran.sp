@@ -1,7 +1,6 @@
 * Elltune selectivity from power-up
 .include spice/elltune.spice
 .include benches/fixture.inc
-.include benches/bias_guess.inc
 * Start from the operating point, which the bias holds at every corner, with no supply ramp
 Vdd vdd 0 dc {vdd}
 Vpass src mid dc 0 ac 1 sin(0 5m 5meg 20u)

@@ -1,7 +1,6 @@
 * Elltune response at one code
 .include spice/elltune.spice
 .include benches/fixture.inc
-.include benches/bias_guess.inc
 Vdd vdd 0 {vdd}
 Vsig src cm dc 0 ac 1
 

@@ -229,14 +229,15 @@ ngspice op runs of the failing samples at code 0, outside CI, and codes runs wit
 turn:
 
 1. selft=0 on every extracted npn13G2 (the extraction drops it), selft=1 on every npn, and the 34 extracted dummy
-   npn13G2 (all pins on vss) removed: the failing sample failed each time.
+   npn13G2 (all pins on vss) removed, on sample 6 of a working copy with smaller mirrors: it failed each time.
 2. rshunt = 1e12 (1 Tohm from every node to ground) in the sign-off options: samples 4 and 6 converged, and IB moved
    by 0.053% at every code (codes bench at tt with and without it), but sample 9 lost its operating point.
 3. rshunt = 1e12 with gmin = 1e-10, which converged sample 9 alone: samples 4 and 8 lost their operating points.
    Sample 8 converged without noopiter, sample 4 did not.
 4. An operating-point guess (.nodeset) on the three PTAT emitter nodes, one Vbe below vdd, with the sign-off options
-   unchanged: sample 4 converged at every code.
+   unchanged: sample 4 converged at every code, but sample 2 lost its operating point.
 
-Fix: every bench that starts from the operating point includes the emitter guess (benches/bias_guess.inc). ngspice
-releases a nodeset before it accepts the solution, and the ramp benches, which prove the start-up, do not use it.
-Which device first gave the NaN was not found.
+Each change moved the loss to other draws, about one sample in ten each time, and which device first gives the NaN
+was not found. The sign-off keeps noopiter alone, with which sample 4 at tt is lost, and the q mismatch rows stay in
+the pending list with the figures of the other nine samples. The codes and edge benches now end their sweep at the
+first code without a live bias, so a lost sample fails its run in minutes instead of running into the time-out.

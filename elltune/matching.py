@@ -35,28 +35,47 @@ def sample_folders(bench_dir):
     folders = [(int(SAMPLE.match(p.name).group(1)), p) for p in Path(bench_dir).iterdir() if SAMPLE.match(p.name)]
     if not folders:
         raise SystemExit(f"matching: {bench_dir} holds no mismatch samples")
-    return [p for _, p in sorted(folders)]
+    return sorted(folders)
+
+
+def lost_operating_point(folder):
+    """True when ngspice gave up on the operating point of this run."""
+    log = folder / "run.log"
+    return log.is_file() and "simulation(s) aborted" in log.read_text(errors="replace")
 
 
 def conveyor(match_dir):
-    """IB, Rx and alpha of each sample from the match bench, and the code it ran at."""
-    rows = [echoed(folder / "run.log", ("code", "ib_ua", "rx_kohm", "alpha")) for folder in sample_folders(match_dir)]
-    codes = {row["code"] for row in rows}
+    """IB, Rx and alpha of each sample from the match bench, and the code it ran at.
+
+    A sample whose operating point was lost reads None."""
+    names = ("ib_ua", "rx_kohm", "alpha")
+    records, codes = {}, set()
+    for number, folder in sample_folders(match_dir):
+        row = echoed(folder / "run.log", ("code", *names))
+        codes.add(row["code"])
+        lost = not all(np.isfinite(row[name]) for name in names)
+        if lost and not lost_operating_point(folder):
+            raise SystemExit(f"matching: {folder} gives a non-finite figure without a failed operating point")
+        records[number] = None if lost else {name: row[name] for name in names}
     if len(codes) != 1:
         raise SystemExit(f"matching: the match samples ran at different codes {sorted(codes)}")
-    return int(codes.pop()), {name: np.array([row[name] for row in rows]) for name in ("ib_ua", "rx_kohm", "alpha")}
+    return int(codes.pop()), records
 
 
 def filter_response(tune_dir):
-    """f0, Q and peak gain of each sample from the tune bench, run at the match bench's code."""
-    f0, q, gain = [], [], []
-    for folder in sample_folders(tune_dir):
-        data = read_wrdata(folder / "tune.txt")
+    """f0, Q and peak gain of each sample from the tune bench, run at the match bench's code.
+
+    A sample whose operating point was lost reads None."""
+    records = {}
+    for number, folder in sample_folders(tune_dir):
+        record = folder / "tune.txt"
+        if not record.is_file() and lost_operating_point(folder):
+            records[number] = None
+            continue
+        data = read_wrdata(record)
         peak = measure.bandpass_peak(data["frequency"], data["v(out)"] - data["v(cm)"])
-        f0.append(peak.f0 / 1e6)
-        q.append(peak.q)
-        gain.append(peak.gain_db)
-    return {"f0_mhz": np.array(f0), "q": np.array(q), "gain_db": np.array(gain)}
+        records[number] = {"f0_mhz": peak.f0 / 1e6, "q": peak.q, "gain_db": peak.gain_db}
+    return records
 
 
 def spread(values):
@@ -76,21 +95,31 @@ def main(argv=None):
 
     # Read the conveyor figures, then the filter at the same code
     print(f"matching: reading {spec}", file=sys.stderr)
-    code, figures = conveyor(spec / "match")
-    response = filter_response(spec / "tune")
-    count = len(figures["ib_ua"])
-    if len(response["q"]) != count:
-        raise SystemExit(f"matching: {count} match samples but {len(response['q'])} tune samples")
+    code, conveyors = conveyor(spec / "match")
+    responses = filter_response(spec / "tune")
+    if sorted(conveyors) != sorted(responses):
+        raise SystemExit(f"matching: match samples {sorted(conveyors)} but tune samples {sorted(responses)}")
+    lost = [number for number in sorted(conveyors) if conveyors[number] is None or responses[number] is None]
+    kept = [number for number in sorted(conveyors) if number not in lost]
+    figures = {name: np.array([conveyors[number][name] for number in kept]) for name in ("ib_ua", "rx_kohm", "alpha")}
+    figures.update({name: np.array([responses[number][name] for number in kept])
+                    for name in ("f0_mhz", "q", "gain_db")})
 
     # Print one line a figure
-    print(f"{count} mismatch samples at tt, code {code}")
-    print(f"{'figure':<10} {'mean':>10} {'sigma %':>8}")
-    for name, values in (*figures.items(), *response.items()):
+    print(f"{len(kept)} mismatch samples at tt, code {code}")
+    print(f"{'figure':<10} {'mean':>10} {'sigma %':>8} {'lowest':>10} {'highest':>10}")
+    for name, values in figures.items():
         mean, sigma = spread(values)
         if name == "gain_db":
-            print(f"{name:<10} {mean:>10.4g} {'':>8}  sigma {np.std(values, ddof=1):.3f} dB")
+            print(f"{name:<10} {mean:>10.4g} {'':>8} {values.min():>10.4g} {values.max():>10.4g}  "
+                  f"sigma {np.std(values, ddof=1):.3f} dB")
         else:
-            print(f"{name:<10} {mean:>10.4g} {100 * sigma:>8.2f}")
+            print(f"{name:<10} {mean:>10.4g} {100 * sigma:>8.2f} {values.min():>10.4g} {values.max():>10.4g}")
+
+    # A lost sample is left out of the figures, named, and fails the run
+    if lost:
+        print(f"samples without an operating point, left out: {', '.join(str(number) for number in lost)}")
+        raise SystemExit(1)
 
 
 if __name__ == "__main__":

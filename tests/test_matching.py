@@ -35,12 +35,12 @@ def test_summary_reads_samples_in_order(tmp_path, capsys):
     for number, (ib, f0) in {2: (1.2, 5.5e6), 10: (1.0, 4.5e6), 1: (1.1, 5.0e6)}.items():
         write_sample(spec / "match" / f"tt_sample_{number}", 5, ib, 11.0, 1.5)
         write_response(spec / "tune" / f"tt_sample_{number}", f0, 1.41)
-    code, figures = matching.conveyor(spec / "match")
+    code, conveyors = matching.conveyor(spec / "match")
     assert code == 5
-    assert figures["ib_ua"].tolist() == [1.1, 1.2, 1.0]
-    response = matching.filter_response(spec / "tune")
-    assert response["f0_mhz"] == pytest.approx([5.0, 5.5, 4.5], rel=1e-3)
-    assert response["q"] == pytest.approx([1.41] * 3, rel=1e-2)
+    assert [conveyors[number]["ib_ua"] for number in sorted(conveyors)] == [1.1, 1.2, 1.0]
+    responses = matching.filter_response(spec / "tune")
+    assert [responses[number]["f0_mhz"] for number in sorted(responses)] == pytest.approx([5.0, 5.5, 4.5], rel=1e-3)
+    assert [responses[number]["q"] for number in sorted(responses)] == pytest.approx([1.41] * 3, rel=1e-2)
     matching.main([str(tmp_path)])
     out = capsys.readouterr().out
     assert "3 mismatch samples at tt, code 5" in out
@@ -66,4 +66,30 @@ def test_bad_runs_fail(tmp_path, case, message):
     elif case == "garbled":
         log.write_text(log.read_text().replace("rx_kohm = 11.5", "rx_kohm = 11.5k"))
     with pytest.raises(SystemExit, match=message):
+        matching.conveyor(match_dir)
+
+
+def test_lost_sample_is_named_and_fails(tmp_path, capsys):
+    print("leaving out a sample whose operating point was lost")
+    spec = tmp_path / "spec"
+    for number, f0 in {1: 5.0e6, 2: 5.5e6, 3: 4.5e6}.items():
+        write_sample(spec / "match" / f"tt_sample_{number}", 5, 1.1, 11.0, 1.5)
+        write_response(spec / "tune" / f"tt_sample_{number}", f0, 1.41)
+    lost = spec / "match" / "tt_sample_2" / "run.log"
+    lost.write_text("op simulation(s) aborted\ncode = 5\nib_ua = nan\nrx_kohm = nan\nalpha = nan\n")
+    (spec / "tune" / "tt_sample_2" / "tune.txt").unlink()
+    (spec / "tune" / "tt_sample_2" / "run.log").write_text("op simulation(s) aborted\n")
+    with pytest.raises(SystemExit) as ended:
+        matching.main([str(tmp_path)])
+    assert ended.value.code == 1
+    out = capsys.readouterr().out
+    assert "2 mismatch samples at tt, code 5" in out
+    assert "left out: 2" in out
+
+
+def test_nan_without_failed_op_fails(tmp_path):
+    print("expecting a NaN figure from a run that converged to fail")
+    match_dir = tmp_path / "match"
+    write_sample(match_dir / "tt_sample_1", 5, float("nan"), 11.0, 1.5)
+    with pytest.raises(SystemExit, match="non-finite figure"):
         matching.conveyor(match_dir)
