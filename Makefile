@@ -38,8 +38,8 @@ corners: layout
 # Spread of IB, Rx, alpha, f0, Q and peak gain over 30 mismatch samples at tt
 matching: layout
 	@mkdir -p build
-	$(SIM) tune match --corner tt --samples 30 --at code=5 --out build/matching | tee build/matching_sim.log
-	python3 -m elltune.matching build/matching | tee build/matching.log
+	$(SIM) tune match --corner tt --samples 30 --at code=5 --out build/matching | tee build/matching_sim.log; \
+	  simulated=$$?; python3 -m elltune.matching build/matching | tee build/matching.log && exit $$simulated
 
 # Find the smallest stable z capacitance of the conveyor follower at three corners
 stability: layout

@@ -9,7 +9,7 @@ import numpy as np
 from elltune import measure
 from elltune.spicedata import read_wrdata
 
-SAMPLE = re.compile(r"^tt_sample_(\d+)$")
+SAMPLE = re.compile(r"^tt(?:_code_[0-9.]+)?_sample_(\d+)$")
 
 
 def echoed(log, names):

@@ -93,3 +93,10 @@ def test_nan_without_failed_op_fails(tmp_path):
     write_sample(match_dir / "tt_sample_1", 5, float("nan"), 11.0, 1.5)
     with pytest.raises(SystemExit, match="non-finite figure"):
         matching.conveyor(match_dir)
+
+
+def test_sample_folders_with_a_code():
+    print("reading sample folders named after the code that --at set")
+    assert matching.SAMPLE.match("tt_code_5.0_sample_12").group(1) == "12"
+    assert matching.SAMPLE.match("tt_sample_3").group(1) == "3"
+    assert matching.SAMPLE.match("tt_code_5.0") is None

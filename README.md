@@ -17,7 +17,7 @@ npn13G2, sg13_hv MOS, rppd and cap_cmim.
       +--v----------+    |
       | tune_dac    |    |        d3..d0 (static CMOS pins)
       | IB = Ilsb   |<---+--------------
-      | (6.8 + code)|    |
+      | (6.6 + code)|    |
       +--+-------+--+    |
          |ib1    |ib2    |
    vcm  +v-------|-------v+            +-----------------+
@@ -25,7 +25,7 @@ npn13G2, sg13_hv MOS, rppd and cap_cmim.
    nb ->|x       |       |     in --->|x                 |
         |z       |       |            |z                 |
         +|--------------+            +|-----------------+
-         na --- C2 (4.39 pF) --- vss   nb --- C1 (3.64 pF) --- vss
+         na --- C2 (6.33 pF) --- vss   nb --- C1 (3.65 pF) --- vss
 ```
 
 ## Results
@@ -120,9 +120,9 @@ source resistance Rs in series with x2, Rx2' = Rx2 + Rs and
     Vout/Vin = -alpha s C2 Rx1 / (s^2 C1 C2 Rx1 Rx2' + s C2 Rx2' + alpha^2)
     w0 = alpha / sqrt(C1 C2 Rx1 Rx2'),  Q = alpha sqrt(C1 Rx1 / (C2 Rx2')),  peak gain = alpha Rx1 / Rx2'
 
-Each conveyor's z mirrors have alpha = 3/2, and C1/C2 = 0.83 at C1 C2 = 16 pF^2 sets the first-order Q near 1.30,
-below the specification's 1.41 so that the z-mirror excess phase brings it up. The stack budget
-(doc/stack_budget.rst) shows how the loop fits 3.0 V at -20 C.
+Each conveyor's z mirrors have alpha = 3/2, and C1/C2 = 0.58 at C1 C2 = 23.1 pF^2 sets the first-order Q near 1.08.
+The excess phase of the drawn core's z path lifts it to 1.40 at tt and the nominal code on the extracted core. The
+stack budget (doc/stack_budget.rst) shows how the loop fits 3.0 V at -20 C.
 
 ### Changes from the published CC-CFA
 
@@ -132,7 +132,7 @@ below the specification's 1.41 so that the z-mirror excess phase brings it up. T
 | pnp devices in the translinear loop | npn13G2 only; the sink half is a translinear inverter (I2 = (2IB)^2/I1) and pMOS mirrors copy I1 | SG13G2 has no fast pnp |
 | One-junction law 2IB sinh(v/VT) | 4IB sinh(v/2VT): Qy carries a mirrored copy of I1, so Qy and Q1 share the x-y voltage | At -20 C the one-junction law misses -36 dBc |
 | Off-chip capacitors | cap_cmim | Integrated patch |
-| alpha = 1, C1 = 2 C2 | alpha = 3/2, C1/C2 = 0.83 | Gain of 0 to 6 dB with a 1 kohm source, Q after excess phase |
+| alpha = 1, C1 = 2 C2 | alpha = 3/2, C1/C2 = 0.58 | Gain of 0 to 6 dB with a 1 kohm source, Q after excess phase |
 | Split supplies, ground reference | vcm from Vbe plus a PTAT drop | The stacks fit 3.0 V at -20 C only below mid-rail |
 | npn collectors across the supply | Every collector on a level built from y (vk1) through an nMOS cascode or follower, the x and z sinks under cascodes | BVceo is near 1.6 V |
 | Simple mirrors | Cascoded z-mirror outputs and bias outputs where 3.0 V at -20 C allows | Early terms in alpha and IB |
@@ -143,6 +143,8 @@ below the specification's 1.41 so that the z-mirror excess phase brings it up. T
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/design_failures.rst: failures met during design, with cause and fix.
 - doc/stability.rst: the smallest z capacitance of the CC-CFA follower at each corner.
+- doc/matching.rst: the spread of the conveyor and filter figures over 30 mismatch samples.
+- doc/noise.rst: the output noise and its largest sources.
 
 ## Bench CPU time
 
