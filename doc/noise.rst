@@ -20,9 +20,10 @@ Largest sources at fast_hot
 ---------------------------
 
 The bench lists the five largest device groups, where instances that differ only in a trailing number form one
-group (the four units of a quad, or the Q1, Q2 and Q3 quads together as xq). The extracted core renumbers its
-devices, so the names below come from the same bench on the schematic core:
-``signoff sim signoff/elltune.toml noise --corner fast_hot --schematic --samples 0``, code 3, 185.7 uVrms in all.
+group (the two units of a bias source, or the four units of one quad). The extracted core renumbers its devices,
+so the names below come from the same bench on the schematic core:
+``signoff sim signoff/elltune.toml noise --corner fast_hot --schematic --samples 0`` on commit 42bbba4, code 3,
+185.7 uVrms in all.
 
 .. list-table::
    :header-rows: 1
@@ -31,20 +32,20 @@ devices, so the names below come from the same bench on the schematic core:
      - Group
      - uVrms
    * - 1
-     - CFA1 P-source degeneration resistors (XRPP1, XRPP2)
+     - CFA1 P-source degeneration resistors (xdeg_p1, xdeg_p2)
      - 71.2
    * - 2
-     - CFA1 Q1, Q2 and Q3 quads (XQ11 to XQ34)
-     - 55.1
-   * - 3
-     - CFA1 P-source pMOS (XMPP1, XMPP2)
+     - CFA1 P-source pMOS (xsource_p1, xsource_p2)
      - 51.5
-   * - 4
-     - vcm_ref output filter element
+   * - 3
+     - vcm_ref output filter resistor (xfilter_out)
      - 50.5
-   * - 5
-     - CFA2 nad reference diode (XMNAD)
+   * - 4
+     - CFA2 nad reference diode (xdiode_nad)
      - 49.7
+   * - 5
+     - CFA1 T-source degeneration resistors (xdeg_t1, xdeg_t2)
+     - 47.9
 
 On the extracted core the same bench gave 190.6 uVrms at fast_hot (``signoff sim signoff/elltune.toml noise
 --corner fast_hot --samples 0``). The figures at every corner stand in the README's results table.
