@@ -160,8 +160,8 @@ the run that covers it. Rows still open are listed in the pending file.
      - With z at 20 fF and x tied to w the conveyor oscillates.
      - unknown stability margin
      - The smallest z capacitance for which the follower overshoots by less than 15% and does not oscillate is
-       recorded at tt, slow_cold and fast_hot (Follower stability). On the quad netlist it oscillates near
-       31 MHz at 20 fF, not near 1.4 MHz.
+       recorded at tt, slow_cold and fast_hot (Follower stability): 1.41, 1.41 and 1.54 pF on the extracted
+       core. At 20 fF it oscillates near 26 MHz, not near 1.4 MHz.
      - stability bench, ``make stability``
    * - F9
      - CI took 44 minutes, mostly slow_cold runs that fell back to a transient operating point.

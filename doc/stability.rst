@@ -4,7 +4,7 @@ Follower stability
 A CC-CFA with x tied to w is a unity-gain voltage follower from y to w. Its loop runs from x through the
 translinear loop and the z mirrors (alpha = 3/2) to z, and back through the buffer to x. z is a high-impedance
 node, so the capacitance on z sets the dominant pole of that loop and the inner nodes of the z path add the rest
-of its phase. In the filter, z carries C1 (3.17 pF) or C2 (5.15 pF). If you place the CC-CFA elsewhere, for example
+of its phase. In the filter, z carries C1 (3.65 pF) or C2 (6.33 pF). If you place the CC-CFA elsewhere, for example
 as a buffer or with a small load on z, z must carry at least the capacitance given below.
 
 Bench
@@ -22,7 +22,7 @@ The stability bench holds one CC-CFA wired as a follower, biased by the project'
    * - Input
      - y driven through 1 kohm from a copy of vcm
    * - z load
-     - ideal capacitor ``cz`` to vss, a deck parameter, beside the 5 fF wire estimate inside the core
+     - ideal capacitor ``cz`` to vss, a deck parameter, beside the extracted wiring of the core
    * - Output load
      - 2 pF and 10 kohm on w to the copy of vcm
    * - Stimulus
@@ -43,10 +43,10 @@ next point of the list. Bisection points are rounded to three figures.
 Smallest z capacitance
 ----------------------
 
-The figures come from ``make stability`` on the schematic netlists, which ran 33 single-threaded points in
-13 minutes, two at a time. It calls ``python3 -m elltune.stability --corners tt,slow_cold,fast_hot``, and each point
-is one run of the form ``signoff sim signoff/elltune.toml stability --corner tt --at cz=841f -j 1 --out
-build/stab_tt_841f``.
+The figures come from ``make stability`` on commit 410f4b6, with the drawn core extracted, which ran 35
+single-threaded points two at a time in about 28 minutes while other work shared the machine. It calls
+``python3 -m elltune.stability --corners tt,slow_cold,fast_hot``, and each point is one run of the form ``signoff
+sim signoff/elltune.toml stability --corner tt --at cz=1.41p -j 1 --out build/stab_tt_1.41p``.
 
 .. list-table::
    :header-rows: 1
@@ -56,35 +56,37 @@ build/stab_tt_841f``.
      - Smallest stable cz
      - Overshoot there
      - Largest unstable point
-     - Overshoot at 1 pF
+     - Overshoot at 2 pF
    * - tt (3.3 V, 27 C)
-     - 2.12
-     - 841 fF
-     - 13.7%
-     - 771 fF, 17.5%
-     - 6.9%
+     - 2.57
+     - 1.41 pF
+     - 13.9%
+     - 1.3 pF, 18.3%
+     - 0.13%
    * - slow_cold (3.0 V, -20 C)
-     - 1.62
-     - 841 fF
-     - 12.3%
-     - 771 fF, 16.5%
-     - 5.4%
+     - 1.97
+     - 1.41 pF
+     - 12.2%
+     - 1.3 pF, 16.7%
+     - 0.14%
    * - fast_hot (3.6 V, 85 C)
-     - 2.82
-     - 841 fF
-     - 14.0%
-     - 771 fF, 17.7%
-     - 7.3%
+     - 3.41
+     - 1.54 pF
+     - 10.7%
+     - 1.41 pF, 15.3%
+     - 0.24%
 
-The limit lies between 771 fF and 841 fF at every corner, because the loop's resistances and its inner poles both
-follow IB. C1 is 3.8 times that limit and C2 is 6.1 times. From 2 pF up the follower overshoots by less than 0.01%.
+The limit lies between 1.3 pF and 1.54 pF at every corner, because the loop's resistances and its inner poles both
+follow IB. It is about 1.7 times the 841 fF that an earlier schematic netlist gave, before the core was drawn and
+IB, C1 and C2 were scaled; these runs do not separate the two causes. C1 is 2.4 times the largest limit (1.54 pF)
+and C2 is 4.1 times. With 3.64 pF the follower overshoots by under 0.001% at every corner.
 
 Waveforms
 ---------
 
-Up to 200 fF the follower's operating point is unstable. w oscillates from the start of the transient, before the
-step, with a swing that sits mostly above vcm (at tt and 20 fF, from 43 mV below to 444 mV above the copy of vcm).
-The overshoot figure there compares that swing with the 20 mV step and only shows that the step is lost in it.
+Up to 500 fF the follower's operating point is unstable. w oscillates from the start of the transient, before the
+step (at tt and 20 fF, 563 mVpp at 26.4 MHz). The overshoot figure there compares that swing with the 20 mV step and
+only shows that the step is lost in it.
 
 .. list-table::
    :header-rows: 1
@@ -96,24 +98,24 @@ The overshoot figure there compares that swing with the 20 mV step and only show
      - fast_hot
    * - 20 fF
      - oscillation
-     - 487 mVpp, 31.3 MHz
-     - 393 mVpp, 28.2 MHz
-     - 590 mVpp, 35.4 MHz
-   * - 20 fF
-     - overshoot
-     - 1370%
-     - 1410%
-     - 10400%
+     - 563 mVpp, 26.4 MHz
+     - 455 mVpp, 24.0 MHz
+     - 683 mVpp, 29.6 MHz
    * - 200 fF
      - oscillation
-     - 77.2 mVpp, 71.5 MHz
-     - 67.5 mVpp, 64.5 MHz
-     - 84.9 mVpp, 81.3 MHz
+     - 158 mVpp, 46.6 MHz
+     - 138 mVpp, 42.5 MHz
+     - 192 mVpp, 50.1 MHz
    * - 500 fF
+     - oscillation
+     - 58.2 mVpp, 53.3 MHz
+     - 54.1 mVpp, 48.3 MHz
+     - 71.6 mVpp, 57.6 MHz
+   * - 1 pF
      - overshoot, ringing decayed
-     - 42.1%
-     - 41.2%
-     - 41.6%
+     - 34.6%
+     - 32.8%
+     - 35.5%
 
-As cz grows the oscillation shrinks and its frequency rises. From 500 fF the ringing decays to under 1 uV within
-3 us of the step, and the overshoot then falls below 15% between 771 fF and 841 fF.
+As cz grows the oscillation shrinks and its frequency rises. From 1 pF the ringing decays to under 1 uV within
+the last microsecond, and the overshoot then falls below 15% between 1.3 pF and 1.54 pF.
