@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/elltune.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test pytest signoff typ tune corners matching stability soa layout rules picture lvs pex model datasheet
+.PHONY: test pytest signoff typ tune corners crossings matching stability soa layout rules picture lvs pex model datasheet
 
 # Run the unit tests, then the whole sign-off
 test: pytest signoff
@@ -34,6 +34,11 @@ tune: layout
 corners: layout
 	signoff run $(CONFIG) --only spec
 	$(MAKE) matching
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside make test
+crossings: layout
+	@mkdir -p build
+	signoff run sweeps/crossings.toml -j 2 | tee build/crossings.log
 
 # Spread of IB, Rx, alpha, f0, Q and peak gain over 30 mismatch samples at tt
 matching: layout

@@ -73,7 +73,11 @@ because the bias follows the 1 ms ramp, so that row does not yet show how fast t
 
 `make tune CODE=9` prints the frequency response at one DAC code (0 to 15) and `make corners` runs every corner and
 the mismatch samples. `make stability` finds the smallest z capacitance for which one CC-CFA wired as a follower is
-stable, at tt, slow_cold and fast_hot (doc/stability.rst). `make model` and `make datasheet` are not built yet and say so.
+stable, at tt, slow_cold and fast_hot (doc/stability.rst). `make matching` records the spread of 30 mismatch
+samples at tt (doc/matching.rst). `make crossings` runs each block's shortest bench once at the crossings of the
+specification's ranges (doc/crossings.rst). These three are longer sweeps outside `make test`, and their
+configuration for the crossings lies in sweeps/ so that CI does not run it. `make model` and `make datasheet` are
+not built yet and say so.
 
 `make layout` draws the CC-CFA core into build/gds/cccfa.gds. `make rules` then measures two groups of the kit's
 rules on it again with the project's own script (layout/rules.py), and `make test` runs it before the sign-off.
@@ -143,6 +147,7 @@ stack budget (doc/stack_budget.rst) shows how the loop fits 3.0 V at -20 C.
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/design_failures.rst: failures met during design, with cause and fix.
 - doc/stability.rst: the smallest z capacitance of the CC-CFA follower at each corner.
+- doc/crossings.rst: each block's shortest bench at the crossings of the specification's ranges.
 - doc/matching.rst: the spread of the conveyor and filter figures over 30 mismatch samples.
 - doc/noise.rst: the output noise and its largest sources.
 
