@@ -66,6 +66,13 @@ from its schematic netlist with estimated wire loads. Rows that are not met stan
 The planted start-up fault (`tests/faults/startup_open.patch`) is caught by startup_bias. startup_settling reads 0
 because the bias follows the 1 ms ramp, so that row does not yet show how fast the bias starts.
 
+The planted layout fault (`tests/faults/zd_detour.patch`) places the lane of the z-mirror gate line zd beyond the
+west edge of the npn array, so its tracks in bands r5 and r6 cross the whole array, and runs the line on round the
+south of the core on Metal2 and Metal3. The core still passes DRC and LVS, but zd extracts at 59.4 fF instead of
+13.4 fF and the lower z-mirror pole lifts Q. q_high catches it at fast_hot, where q_max rises from 1.431 to 1.703
+(`signoff sim signoff/elltune.toml codes --corner fast_hot --samples 0` on the clean and the patched core, commit
+a326acb). At tt and slow_cold it reads 1.617 and 1.566, just inside the limit, so the catch rests on fast_hot alone.
+
 ## Commands
 
     make typ          # f0, Q, peak gain and THD of the whole filter at 27 C and 3.3 V
