@@ -246,7 +246,7 @@ def resistor_pins(heads, nets, band):
         pin(band, net, hx, hy)
 
 
-# Column beside the array: I1 copies, the x and z sinks with XMNK, the z mirror and the ia line
+# Column beside the array: I1 copies, the x and z sinks with the Q1 cascode, the z mirror and the ia line
 COLUMN_X = 52.0
 
 # I1 copies in two rows, crossed so that each device's two units share a centroid
@@ -264,7 +264,7 @@ offsets, width, height = resistor_heads(6.235, 27)
 heads, _, _ = draw_resistor(6.235, 27, 60.6 - offsets[0], 14.3, False)
 resistor_pins(heads, ("vk1", "vk5"), "r3")
 
-# Cascodes of the x and z sinks and XMNK, under the middle row's tracks
+# Cascodes of the x and z sinks and of Q1, under the middle row's tracks
 x = 52.35
 x += draw_mos("nmos", 6, 0.5, 2, "vk1", ["zc", "z", "zc"], x, 24.3, "r5", "left") + 1.25
 x += draw_mos("nmos", 4, 0.5, 1, "vk1", ["xc", "x"], x, 23.3, "r5", "left") + 1.25
@@ -313,7 +313,7 @@ for y0, band in [(1.0, "r0"), (30.0, "r5")]:
 T1_BASE = 67.2
 RN_LENGTH, RN_BENDS = 4.44, 1
 RB_LENGTH, RB_BENDS = 4.69, 17
-# XRNBD lies over the buffer npn block, so it takes two more bends to stay short enough
+# xdeg_nbd lies over the buffer npn block, so it takes two more bends to stay short enough
 RBD_LENGTH, RBD_BENDS = 4.145, 19
 vss_heads = []
 
@@ -339,7 +339,7 @@ for drain, source in t1_units:
 x += 0.75
 x += draw_mos("nmos", 4, 0.5, 1, "vcas", ["vk1", "vcas"], x, T1_BASE, "t1", "left") + 0.5 + 0.75
 x += draw_mos("nmos", 40, 0.5, 10, "vcas", ["vrail", "vdd"] * 5 + ["vrail"], x, T1_BASE, "t1", "left") + 0.52
-# XMNBE takes its source on the right stripe, so both resistors reach their sources with their right heads
+# xsink_e1 takes its source on the right stripe, so both resistors reach their sources with their right heads
 bd_x = x
 draw_mos("nmos", 2, 4, 1, "nbd", ["sbd", "nbd"], bd_x, T1_BASE, "t1")
 under(bd_x + 0.15, RBD_LENGTH, RBD_BENDS)
