@@ -132,7 +132,8 @@ the run that covers it. Rows still open are listed in the pending file.
      - Every loop junction and the x and z sinks are quads of unit instances, drawn common-centroid. The bias
        mirrors stand on rppd, and the z and copy mirrors are enlarged to 2 and 8 um2 (degenerating them made Q
        follow the code). The PTAT pair as 8 against 64 units lost the operating point of mismatch samples and is
-       still open (Design failures, "PTAT pair in 16 and 64 units").
+       still open (Design failures, "PTAT pair in 16 and 64 units"). 30 samples at tt give sigma alpha 1.8%,
+       Rx 9.8% and IB 7.1% (Mismatch record).
      - q mismatch rows, offset_stretch, Mismatch record
    * - F4
      - 213 uVrms at fast_hot against 200.
@@ -143,7 +144,8 @@ the run that covers it. Rows still open are listed in the pending file.
    * - F5
      - Qa of the CFA1 buffer reaches 1.72 V during the 1 us ramp at fast_hot.
      - costs npn_vce
-     - Closed before the quads (CI run of commit d496710, 1.42 to 1.46 V).
+     - Closed before the quads (CI run of commit d496710, 1.42 to 1.46 V). On the extracted core Q1 of CFA1
+       reaches 1.513 V at slow_cold during the same ramp (crossings run of commit a326acb), which is open.
      - npn_vce at every corner
    * - F6
      - Code 0 gives 3.49 MHz at fast_hot, 0.3% inside its limit.
