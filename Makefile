@@ -17,17 +17,18 @@ signoff: benches/soa.sp layout rules
 	signoff run $(CONFIG)
 
 # Print f0, Q, peak gain and THD at the typical corner
+# A missed row makes signoff sim exit non-zero, which must not hide the figures; the report fails on a missing one
 typ: layout
 	@mkdir -p build
-	$(SIM) codes --corner tt --samples 0 | tee build/typ_codes.log
-	$(SIM) thd --corner tt --samples 0 | tee build/typ_thd.log
+	$(SIM) codes --corner tt --samples 0 | tee build/typ_codes.log || true
+	$(SIM) thd --corner tt --samples 0 | tee build/typ_thd.log || true
 	python3 -m elltune.report typ build/typ_codes.log build/typ_thd.log
 
 # Print the frequency response at one code
 tune: layout
 	@python3 -m elltune.report check-code "$(CODE)"
 	@mkdir -p build
-	$(SIM) tune --corner tt --samples 0 --at code=$(CODE) | tee build/tune.log
+	$(SIM) tune --corner tt --samples 0 --at code=$(CODE) | tee build/tune.log || true
 	python3 -m elltune.report tune build/signoff/elltune.sim.tune/spec
 
 # Every corner and the mismatch samples

@@ -169,7 +169,8 @@ the run that covers it. Rows still open are listed in the pending file.
      - CI took 44 minutes, mostly slow_cold runs that fell back to a transient operating point.
      - costs the CI time
      - F1, transients from the operating point, the code nearest 5 MHz found by bisection, and the f0 mismatch
-       rows on the two-code edge bench.
+       rows on the two-code edge bench. On the extracted core the CI run still took 53 minutes (commit 928f948),
+       over the 30 that CI aims at, and the code sweeps stop at the first dead bias. Open.
      - CI wall time, the bench times in the README
    * - F10
      - The step time and the nominal code stood in two or three files each, and the blocks are written in two

@@ -50,7 +50,7 @@ def typ(codes_log, thd_log):
         ("peak gain", codes["gain_db"], "dB"),
         ("THD, 20 mVpp at 5 MHz", thd["thd_db"], "dBc"),
     ]
-    print("Elltune at tt (27 C, 3.3 V), schematic")
+    print("Elltune at tt (27 C, 3.3 V), extracted CC-CFA core, other blocks from their schematics")
     for name, value, unit in rows:
         print(f"  {name:24s} {value:10.4g} {unit}")
 

@@ -30,38 +30,46 @@ npn13G2, sg13_hv MOS, rppd and cap_cmim.
 
 ## Results
 
-Figures from the whole sign-off in CI (`bash .ci/run` on a clean clone of commit d496710), every block simulated
-from its schematic netlist with estimated wire loads. Rows that are not met stand in `signoff/pending`.
+Figures from the whole sign-off in CI (`bash .ci/run` on a clean clone of commit 928f948). Both conveyors are the
+extracted CC-CFA core (layout/cccfa.py, capacitance extracted by signoff); ptat_bias, tune_dac, vcm_ref, C1 and C2
+are simulated from their schematic netlists with estimated wire loads. signoff prints these as "on the schematic"
+because those three blocks have no layout. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| centre, f0 at the nominal code | 4.75 to 5.25 MHz | 4.83 (code 5) | | | met |
-| gain_typical, peak gain | 0 to 6 dB | 2.79 | | | met |
-| gain_design (design gain 2.79 dB) | within 0.1 dB | 0.00 | | | met |
-| gain_spread | within 0.9 dB | 0.00 | -0.20 | +0.20 | met |
-| f0_lowest (code 0) | at most 3.5 MHz | 2.84 | 2.34 | 3.49 | met |
-| f0_highest (code 15) | at least 7 MHz | 8.58 | 7.12 | 10.48 | met |
-| code_step | at most 15% | 14.24 | 14.29 | 14.19 | met |
-| q_low, q_high | 1.1985 to 1.6215 | 1.472 to 1.481 | 1.470 to 1.476 | 1.482 to 1.494 | met |
-| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | 1.316 to 1.574 | | | met |
-| f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.04 to +0.39 | -1.24 to +0.56 | -0.93 to +0.29 | met |
-| thd, 20 mVpp at 5 MHz | at most -36 dBc | -41.5 | -39.2 | -43.0 | met |
-| thd_stretch | at most -42 dBc | -41.5 | -39.2 | -43.0 | stretch, missed |
-| noise, 0.5 to 10 MHz | at most 200 uVrms | 183.5 | 158.2 | 213.4 | pending |
-| supply_current, code 15 | at most 0.5 mA | 0.279 | | | met |
-| selectivity | at least 12 dB | 14.7 | 14.8 | 15.1 | met |
-| step_settling | at most 2% | 0.04 | 1.30 | 0.05 | met |
-| cfa_overshoot | at most 15% | 0.00 | 0.02 | 0.00 | met |
-| startup_bias (after 1 ms ramp) | at least 0.1 uA | 2.12 | 1.62 | 2.82 | met |
+| centre, f0 at the nominal code | 4.75 to 5.25 MHz | 4.822 (code 5) | | | met |
+| gain_typical, peak gain | 0 to 6 dB | 3.85 | | | met |
+| gain_design (design gain 3.85 dB) | within 0.1 dB | -0.005 | | | met |
+| gain_spread | within 0.9 dB | -0.005 | -0.29 | +0.29 | met |
+| f0_lowest (code 0) | at most 3.5 MHz | 2.81 | 2.32 | 3.44 | met |
+| f0_highest (code 15) | at least 7 MHz | 8.52 | 7.09 | 10.32 | met |
+| code_step | at most 15% | 14.58 | 14.65 | 14.49 | met |
+| q_low, q_high | 1.1985 to 1.6215 | 1.376 to 1.400 | 1.361 to 1.382 | 1.403 to 1.431 | met |
+| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | sample 4 lost its operating point | | | pending |
+| f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.31 to +0.63 | -1.49 to +0.80 | -1.26 to +0.54 | met |
+| thd, 20 mVpp at 5 MHz | at most -36 dBc | -33.3 | -31.7 | -34.4 | pending |
+| thd_stretch | at most -42 dBc | -33.3 | -31.7 | -34.4 | stretch, missed |
+| noise, 0.5 to 10 MHz | at most 200 uVrms | 162.7 | 139.5 | 190.6 | met |
+| supply_current, code 15 | at most 0.5 mA | 0.295 | | | met |
+| selectivity | at least 12 dB | 14.3 | 14.5 | 14.7 | met |
+| step_settling | at most 2% | 0.07 | 0.06 | 0.06 | met |
+| cfa_overshoot | at most 15% | 0.00 | 0.00 | 0.00 | met |
+| startup_bias (after 1 ms ramp) | at least 0.1 uA | 2.57 | 1.97 | 3.41 | met |
 | startup_settling | at most 50 us | 0 | 0 | 0 | met |
-| startup_bias_level (project) | within 5% of the operating point | 0.00 | 0.00 | 0.00 | met |
-| startup_output (project) | at most 10 mV | 0.84 | 1.40 | 0.14 | met |
-| vcm_isolation (project) | at most 1% | 0.18 | 0.22 | 0.14 | met |
-| npn_vce (project) | at most 1.5 V | 1.46 | 1.42 | 1.45 | met |
-| offset_stretch (30 samples) | mean and 3 sigma within 15 mV | 3 sigma 27.1 mV | | | stretch, missed |
-| f0_lowest_mismatch (project, 10 samples) | at most 3.5 MHz | | | 3.21 to 3.89 | pending |
-| f0_highest_mismatch (project, 10 samples) | at least 7 MHz | | 6.46 to 7.81 | | pending |
+| startup_fast (project, after a 1 us ramp) | at most 50 us | 16.0 | 24.1 | 13.2 | met |
+| startup_bias_level (project) | within 5% of the operating point | 0.00 | -0.02 | 0.00 | met |
+| startup_output (project) | at most 10 mV | 1.08 | 1.35 | 0.72 | met |
+| vcm_isolation (project) | at most 1% | 0.81 | 0.87 | 0.74 | met |
+| npn_vce (project) | at most 1.5 V | 1.419 | 1.513 | 1.482 | pending |
+| offset_stretch (30 samples) | mean and 3 sigma within 15 mV | sample 4 lost its operating point | | | stretch, not measured |
+| f0_lowest_mismatch (project, 10 samples) | at most 3.5 MHz | | | 3.43 to 3.83, 4 outside | pending |
+| f0_highest_mismatch (project, 10 samples) | at least 7 MHz | | 6.97 to 7.86, 1 outside | | pending |
 | model_f0 | within 3% | | | | not built |
+
+The core alone (`signoff run signoff/cccfa.toml`, same CI run) passes drc, lvs and pex, and its x-terminal law
+holds within 2.8 to 4.8% of VT/2IB at codes 0 and 15 at every corner. doc/matching.rst gives the spread of 30
+mismatch samples, doc/crossings.rst the crossings of the specification's ranges, and doc/stability.rst the smallest
+stable z capacitance of the follower (1.41 to 1.54 pF).
 
 The planted start-up fault (`tests/faults/startup_open.patch`) is caught by startup_bias. startup_settling reads 0
 because the bias follows the 1 ms ramp, so that row does not yet show how fast the bias starts.
@@ -160,26 +168,30 @@ stack budget (doc/stack_budget.rst) shows how the loop fits 3.0 V at -20 C.
 
 ## Bench CPU time
 
-Time of each bench run in the CI run above, from the times its deck and log were written. Up to eight
-single-threaded ngspice runs shared the 8 cores, so each figure is close to that run's CPU time. The whole CI run
-took 15.7 minutes of wall time and about 94 CPU-minutes.
+Time of each bench run in the CI run of commit 928f948, from the times its deck and log were written. Up to eight
+single-threaded ngspice runs shared the 8 cores, so each figure is close to that run's CPU time. Every whole-filter
+bench simulates the extracted core. The whole CI run took 53 minutes of wall time, of which the spec check took
+37.8 and the two planted faults 14.3, over the 30 minutes that CI aims at. The slow_cold runs of soa and startup
+and the ten codes samples set the length. It ended SIGNOFF OPEN with 21 of 28 spec items met, both faults caught,
+and 153 unit tests passed.
 
 | Bench | Median seconds a run | Runs in CI |
 |---|---|---|
-| codes | 147 | 3 corners and 10 mismatch samples |
-| drift | 29 | 12 |
-| thd | 191 | 3 |
-| tran | 174 | 3 |
-| step | 105 | 3 |
-| cfa_step | 72 | 3 |
-| noise | 22 | 3 |
-| supply | 20 | 1 |
-| offset | 4 | 30 |
-| startup | 102 | 3, and 1 more for the planted fault |
-| soa | 117 | 3 |
-| edge | 12 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
+| codes | 293 | 3 corners and 10 mismatch samples |
+| drift | 55 | 12 |
+| thd | 337 | 3 |
+| tran | 372 | 3 |
+| step | 233 | 3 |
+| cfa_step | 126 | 3 |
+| noise | 41 | 3 |
+| supply | 33 | 1 |
+| offset | 10 | 30 |
+| startup | 578 | 3, and 3 more for the planted start-up fault |
+| soa | 635 | 3 |
+| startup_fast | 90 | 3 |
+| edge | 32 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
 
 thd, tran, step and noise find the code nearest 5 MHz by bisection over the codes (benches/nearest.inc), and the
-two f0 mismatch rows run edge, which simulates codes 0 and 15 only. The sign-off runs ngspice with noopiter, so
-every operating point starts from gmin stepping (Design failures, section "Operating point of the mismatch
-samples").
+two f0 mismatch rows run edge, which simulates codes 0 and 15 only. The planted layout fault reruns codes at the
+three corners. The sign-off runs ngspice with noopiter, so every operating point starts from gmin stepping (Design
+failures, section "Operating point of the mismatch samples on the extracted core").
