@@ -161,40 +161,31 @@ def step(args):
     emit("residual_pct", measure.step_residual_pct(data["time"], difference(data, "v(out)"), step_time))
 
 
-def cfa_step(args):
+def follower_step(name):
+    """Step time, time, w against vcm and IB at the step of a follower bench, after refusing a dead bias."""
     folder = run_dir()
     check_operating_point(folder)
     step_time = 1e-6 * logged_value(folder, "step_time_us")
     try:
-        data = read_wrdata(folder / "cfa_step.txt")
-        time = data["time"]
-        current = data["i(vib1)"]
-    except (ValueError, KeyError) as error:
-        raise SystemExit(f"post: cfa_step.txt cannot be used: {error}") from None
-
-    # Refuse a dead bias before reading the step
-    bias = 1e6 * float(np.interp(step_time, time, current))
-    check_bias([bias])
-    emit("ib_ua", bias)
-    emit("overshoot_pct", measure.overshoot_pct(time, difference(data, "v(w)"), step_time, time[-1]))
-
-
-def stability(args):
-    folder = run_dir()
-    check_operating_point(folder)
-    step_time = 1e-6 * logged_value(folder, "step_time_us")
-    try:
-        data = read_wrdata(folder / "stability.txt")
+        data = read_wrdata(folder / f"{name}.txt")
         time = data["time"]
         response = difference(data, "v(w)")
         current = data["i(vib1)"]
     except (ValueError, KeyError) as error:
-        raise SystemExit(f"post: stability.txt cannot be used: {error}") from None
-
-    # Refuse a dead bias before reading the step
+        raise SystemExit(f"post: {name}.txt cannot be used: {error}") from None
     bias = 1e6 * float(np.interp(step_time, time, current))
     check_bias([bias])
     emit("ib_ua", bias)
+    return step_time, time, response
+
+
+def cfa_step(args):
+    step_time, time, response = follower_step("cfa_step")
+    emit("overshoot_pct", measure.overshoot_pct(time, response, step_time, time[-1]))
+
+
+def stability(args):
+    step_time, time, response = follower_step("stability")
 
     # Measure the step, then what still swings in the last microsecond
     end = time[-1]
