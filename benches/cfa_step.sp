@@ -14,21 +14,21 @@ Via2 vdd ia2 dc 0
 XCFA vdd 0 y w z w ibc ia1 cccfa
 XCZ z 0 cap_cmim w=49.29u l=49.29u
 Ecm cm 0 vcm 0 1
-Vstep src cm pwl(0 0 24u 0 24.001u 20m)
+Vstep src cm pwl(0 0 2u 0 2.001u 20m)
 Rs src y 1k
 RL w cm 10k
 CL w cm 2p
 
-* Force 1 ns steps in the measuring window only
-Vtick tick 0 pwl(0 0 23.8u 0 23.8005u 1m 23.801u 0 r=23.8u)
+* Force 2 ns steps in the measuring window only, which samples ringing up to 250 MHz
+Vtick tick 0 pwl(0 0 1.8u 0 1.801u 1m 1.802u 0 r=1.8u)
 Rtick tick 0 1k
 
 .control
 set wr_singlescale
 set wr_vecnames
-echo "step_time_us = 24"
+echo "step_time_us = 2"
 save v(w) v(cm) i(vib1)
-tran 1n 26u 23.8u 20n
+tran 2n 4u 1.8u 20n
 wrdata cfa_step.txt v(w) v(cm) i(vib1)
 .endc
 .end

@@ -77,7 +77,8 @@ def deck(devices):
         "  else",
         "    set ramp = slow",
         "    alter @vdd[pwl] = [ 0 0 1e-3 $&supply ]",
-        "    tran 50n 1.05m 0 50n",
+        "    * The supply moves under 2 mV in each 500 ns step, so the slow ramp is quasi-static",
+        "    tran 500n 1.05m 0 500n",
         "  end",
     ]
     for instance, collector, emitter in devices:

@@ -13,9 +13,9 @@ op
 let ib_op = 1e6*@n.xdut.xdac.xcasc2.nsg13_hv_nmos[ids]
 echo "ib_op_ua = $&ib_op"
 
-* Ramp the supply over 1 ms at the top code
+* Ramp the supply over 1 ms at the top code; 500 ns steps (under 2 mV of supply each) resolve the 50 us settling limit
 save @n.xdut.xdac.xcasc2.nsg13_hv_nmos[ids] v(out) v(vcm)
-tran 50n 1.1m 0 50n
+tran 500n 1.1m 0 500n
 wrdata startup.txt @n.xdut.xdac.xcasc2.nsg13_hv_nmos[ids] v(out) v(vcm)
 .endc
 .end

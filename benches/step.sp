@@ -3,10 +3,10 @@
 .include benches/fixture.inc
 * Start from the operating point, which the bias holds at every corner, with no supply ramp
 Vdd vdd 0 dc {vdd}
-Vsig src cm dc 0 ac 1 pwl(0 0 24u 0 24.001u 20m)
+Vsig src cm dc 0 ac 1 pwl(0 0 2u 0 2.001u 20m)
 
-* Force 1 ns steps in the measuring window only
-Vtick tick 0 pwl(0 0 23.8u 0 23.8005u 1m 23.801u 0 r=23.8u)
+* Force 2 ns steps in the measuring window only, 45 across the 89 ns envelope time constant of the filter
+Vtick tick 0 pwl(0 0 1.8u 0 1.801u 1m 1.802u 0 r=1.8u)
 Rtick tick 0 1k
 
 .include benches/nearest.inc
@@ -14,11 +14,11 @@ Rtick tick 0 1k
 .control
 set wr_singlescale
 set wr_vecnames
-echo "step_time_us = 24"
+echo "step_time_us = 2"
 save v(out) v(cm)
 
-* Settle, then a 20 mV input step at 24 us
-tran 1n 26.2u 23.8u 20n
+* A 20 mV input step at 2 us
+tran 2n 4.2u 1.8u 20n
 wrdata step.txt v(out) v(cm)
 .endc
 .end

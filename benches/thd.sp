@@ -3,10 +3,10 @@
 .include benches/fixture.inc
 * Start from the operating point, which the bias holds at every corner, with no supply ramp
 Vdd vdd 0 dc {vdd}
-Vsig src cm dc 0 ac 1 sin(0 10m 5meg 20u)
+Vsig src cm dc 0 ac 1 sin(0 10m 5meg 0)
 
 * Force 1 ns steps in the measuring window only
-Vtick tick 0 pwl(0 0 24u 0 24.0005u 1m 24.001u 0 r=24u)
+Vtick tick 0 pwl(0 0 4u 0 4.0005u 1m 4.001u 0 r=4u)
 Rtick tick 0 1k
 
 .include benches/nearest.inc
@@ -16,8 +16,8 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(cm)
 
-* Settle, then 20 mVpp at 5 MHz
-tran 1n 28u 24u 20n
+* 20 mVpp at 5 MHz from t = 0; the filter settles in 4 us (45 envelope time constants), then 20 periods are kept
+tran 1n 8u 4u 20n
 wrdata thd.txt v(out) v(cm)
 .endc
 .end
