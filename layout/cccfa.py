@@ -260,8 +260,8 @@ for base, band, units in i1_rows:
     tgo(COLUMN_X - 0.55, x - 0.05, base - 0.55, base + 1.75)
 
 # vk1 line resistor under the sinks (b=27 at equal length), its heads clear of the I1 pins below
-offsets, width, height = resistor_heads(6.235, 27)
-heads, _, _ = draw_resistor(6.235, 27, 60.6 - offsets[0], 14.3, False)
+offsets, width, height = resistor_heads(5.24, 27)
+heads, _, _ = draw_resistor(5.24, 27, 60.6 - offsets[0], 14.3, False)
 resistor_pins(heads, ("vk1", "vk5"), "r3")
 
 # Cascodes of the x and z sinks and of Q1, under the middle row's tracks

@@ -69,7 +69,7 @@ xsink_yg2 yg nad rng2 vss sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8
 xdeg_yg2 rng2 vss vss rppd w=0.5u l=4.44u b=1 ; 5 kohm
 xdiode_vcas vcas vcas vk1 vss sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; one Vgs from vcas down to vk1
 * One bent resistor, because nodes between rppd in series can go singular while the operating point is searched.
-xptat vk1 vk5 vss rppd w=0.5u l=6.235u b=27 ; sets the PTAT drop of vk1 above y
+xptat vk1 vk5 vss rppd w=0.5u l=5.24u b=27 ; sets the PTAT drop of vk1 above y, low enough that kc stays under 1.5 V while IB is still off at slow_cold
 xqc vk5 vk5 yg vss npn13G2 Nx=1 selft=0 ; one unit, cancels Qg
 xcap_vcas vcas vss cap_cmim w=7u l=7u ; decouples the cascode gate
 xrail vdd vcas vrail vss sg13_hv_nmos w=40u l=0.5u ad=13.6p as=13.6p pd=80.7u ps=80.7u ; follower, carries every collector on vrail
