@@ -312,6 +312,12 @@ same figure on the extracted core. The CI run of commit d496710, on the schemati
 The bench prints only the peak, so how long Q1 stays above 1.5 V was not measured. No circuit was changed for this
 run.
 
+Both misses came from kc standing high while IB was still off (Design failures, "Collector-emitter voltage before
+the bias arrives"). With the vk1 PTAT drop shortened, the soa bench gives 1.461 V at slow_cold
+(``signoff sim signoff/elltune.toml soa --corner slow_cold``) and 1.460 V at slow_cold_fast_passives
+(``signoff sim sweeps/crossings.toml soa --corner slow_cold_fast_passives``), both on commit ad78795. The other
+benches were not run again at the crossings.
+
 Three figures lie close to their limits. f0 at code 0 is 3.441 MHz against 3.5 MHz at both corners with fast
 passives. f0 at code 15 is 7.071 to 7.087 MHz against 7.0 MHz at the three corners with slow passives. vcm_isolation
 is 0.992% against 1% at slow_cold_fast_passives.

@@ -237,7 +237,38 @@ turn:
 4. An operating-point guess (.nodeset) on the three PTAT emitter nodes, one Vbe below vdd, with the sign-off options
    unchanged: sample 4 converged at every code, but sample 2 lost its operating point.
 
+5. The klu solver in the sign-off options, which found sample 4 in a plain op run: the codes bench with 10 samples
+   at tt (commit de755d4) then lost samples 1 and 5 to 10, with singular-matrix warnings on inner nodes.
+
 Each change moved the loss to other draws, about one sample in ten each time, and which device first gives the NaN
-was not found. The sign-off keeps noopiter alone, with which sample 4 at tt is lost, and the q mismatch rows stay in
+was not found. With the shorter vk1 resistor of the next section, samples 4 and 6 at tt are lost at code 0 (codes
+bench with 10 samples at tt, commit ad78795). A trace of the dynamic gmin stepping (ngdebug) of a converging op
+at tt shows where its 1700 iterations go: about 30 of its 66 steps creep near a diagonal gmin of 7.3e-8 S. Plain op
+runs with rshunt at 13 and 14.5 Mohm, which stand in for that diagonal gmin, give two different states, with the
+integrator nodes na and nb, both buffers' ea and nid of CFA2 about 1 V apart. The homotopy therefore crosses a fold
+there, and a mismatch draw can give NaN in that jump. The sign-off keeps noopiter alone, with which sample 4 at tt is lost, and the q mismatch rows stay in
 the pending list with the figures of the other nine samples. The codes and edge benches now end their sweep at the
 first code without a live bias, so a lost sample fails its run in minutes instead of running into the time-out.
+
+Collector-emitter voltage before the bias arrives
+-------------------------------------------------
+
+The crossings run of commit a326acb gave npn_vce 1.513 V at slow_cold on the extracted core (1.511 V at ss with
+fast passives), against 1.5, on Q1 of CFA1 (collector kc, emitter on x) during the 1 us supply ramp. Copies of the
+soa deck at slow_cold that write the waveforms (plain ngspice, outside CI) showed the cause. The ia lines come up
+within 2 us of the ramp, but IB from the DAC and vcm from vcm_ref arrive only 9 to 12 us later, because both slew
+2 pF gate-filter capacitors with the start-up currents. In between, y and x of CFA1 sit near 0 V and Qg is off, so
+its Vbe no longer cancels that of QC: vk1 stands a Vbe plus the PTAT drop above vss, and kc follows at 1.51 V over
+an x that is still at 0 V. Q1 carries no current then. Three changes were tried on those copies:
+
+1. The DAC gate-filter capacitor cut from 2 to 0.5 pF: IB arrives 2.4 us earlier, and the peak is 1.508 V.
+2. The DAC and vcm_ref gate-filter capacitors both cut to 0.5 pF: 1.566 V, because vcm, and vk1 with it, then rises
+   before IB lets x follow y.
+3. The vcm_ref capacitor alone cut to 0.5 pF: 1.670 V.
+
+Fix: the rppd that sets the PTAT drop of vk1 above y is 16% shorter (5.24 um at 27 bends, from 6.235 um), which
+lowers kc by about 60 mV in every state. The soa bench at slow_cold on the redrawn, extracted core gives 1.461 V
+(``signoff sim signoff/elltune.toml soa --corner slow_cold``, commit ad78795). In the settled state kc of CFA1 at
+slow_cold falls from 1.620 to 1.562 V and Q1's Vce from 0.423 to 0.365 V (the waveform copies). THD at slow_cold
+stays at -31.7 dBc and Q at 1.363 to 1.384 (thd and codes benches at slow_cold, same commit).
+

@@ -145,7 +145,10 @@ the run that covers it. Rows still open are listed in the pending file.
      - Qa of the CFA1 buffer reaches 1.72 V during the 1 us ramp at fast_hot.
      - costs npn_vce
      - Closed before the quads (CI run of commit d496710, 1.42 to 1.46 V). On the extracted core Q1 of CFA1
-       reaches 1.513 V at slow_cold during the same ramp (crossings run of commit a326acb), which is open.
+       reached 1.513 V at slow_cold during the same ramp (crossings run of commit a326acb), while IB and vcm were
+       still off and x sat at 0 V. The rppd of the vk1 PTAT drop is 16% shorter, which gives 1.461 V there
+       (soa bench at slow_cold, commit ad78795; Design failures, "Collector-emitter voltage before the bias
+       arrives").
      - npn_vce at every corner
    * - F6
      - Code 0 gives 3.49 MHz at fast_hot, 0.3% inside its limit.
