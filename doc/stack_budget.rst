@@ -21,7 +21,7 @@ Levels at the top code
 ----------------------
 
 The table gives node voltages against vss in CFA2 of the whole filter, from the stack bench at code 15
-(``signoff sim signoff/elltune.toml stack --corner slow_cold``, and likewise for fast_hot and tt, on commit 2e362fe).
+(``signoff sim signoff/elltune.toml stack --corner slow_cold``, and likewise for fast_hot and tt, on commit ad78795).
 
 .. list-table::
    :header-rows: 1
@@ -33,59 +33,61 @@ The table gives node voltages against vss in CFA2 of the whole filter, from the 
    * - vcm = y = x
      - 1.197
      - 1.224
-     - 1.260
+     - 1.259
    * - P (Q1 base, top of QD1 and QD2)
-     - 1.960
-     - 1.928
-     - 1.889
+     - 1.933
+     - 1.896
+     - 1.851
    * - vdd less P (room for the P source and its cascode)
-     - 1.040
-     - 1.372
-     - 1.711
+     - 1.067
+     - 1.404
+     - 1.749
    * - E1 (Qy emitter, nMOS sink drain)
-     - 0.434
-     - 0.520
-     - 0.630
+     - 0.460
+     - 0.552
+     - 0.668
    * - Q1 collector (kc)
-     - 1.631
-     - 1.759
-     - 1.915
+     - 1.561
+     - 1.672
+     - 1.809
    * - Q1 Vce
-     - 0.433
-     - 0.534
-     - 0.656
+     - 0.364
+     - 0.448
+     - 0.550
    * - Q1 base-collector forward voltage
-     - 0.329
-     - 0.169
-     - -0.026
+     - 0.372
+     - 0.224
+     - 0.042
    * - z-mirror diode node against kc (Q1 cascode Vds)
-     - 0.521
-     - 0.771
-     - 0.999
+     - 0.471
+     - 0.709
+     - 0.919
    * - T (top of QA, QB)
-     - 1.511
-     - 1.389
-     - 1.237
+     - 1.457
+     - 1.325
+     - 1.161
    * - M (Q3 emitter, sink drain)
-     - 0.748
-     - 0.685
-     - 0.608
+     - 0.721
+     - 0.654
+     - 0.570
    * - Buffer G (Qd base)
-     - 1.999
-     - 1.974
-     - 1.943
+     - 1.998
+     - 1.973
+     - 1.942
    * - Buffer Ea (Qa emitter, sink drain)
-     - 0.400
-     - 0.479
+     - 0.399
+     - 0.478
      - 0.578
    * - vrail (follower collectors)
-     - 1.610
-     - 1.735
-     - 1.887
+     - 1.577
+     - 1.686
+     - 1.821
 
-The tightest margins are at slow_cold: the cascode above Q1 keeps 0.52 V, the nMOS sinks at E1 and Ea keep 0.43 and
-0.40 V, and Q1 runs with 0.33 V of base-collector forward bias, which costs under 1% of its current at -20 C
-(a single device with Vbc = 0.32 V at slow_cold lost 0.7%).
+The tightest margins are at slow_cold: the cascode above Q1 keeps 0.47 V, the nMOS sinks at E1 and Ea keep 0.46 and
+0.40 V, and Q1 runs with 0.37 V of base-collector forward bias. A single device with Vbc = 0.32 V at slow_cold
+lost 0.7% of its current; at 0.37 V the loss was not measured on its own, but f0, Q and THD at slow_cold moved by
+under 0.2% and 0.01 dB when the vk1 drop was shortened (Design failures, "Collector-emitter voltage before the bias
+arrives").
 
 npn13G2 Vce
 -----------
@@ -94,4 +96,6 @@ In steady state every npn13G2 Vce stays well under 1.5 V at every corner. The la
 vrail with their emitters one Vbe below vcm (Qy and Qa, 1.18 and 1.21 V at slow_cold). The soa bench (row npn_vce)
 also covers a 1 us ramp with a 30 us hold and a 1 ms ramp, and prints the count of ngspice SOA warnings beside the
 figure. In the CI run of commit 0471bc3 the buffer input follower Qa of CFA1 reached 1.72 V at fast_hot, 1.63 V at
-tt and 1.55 V at slow_cold for about a microsecond during the 1 us ramp, so that row is still open.
+tt and 1.55 V at slow_cold for about a microsecond during the 1 us ramp, which the collector level vk1 built on y
+mended. On the extracted core Q1 of CFA1 then reached 1.513 V at slow_cold while IB was still off, and the
+shorter vk1 drop brings it to 1.461 V (soa bench at slow_cold, commit ad78795).
