@@ -5,8 +5,9 @@
 Vdd vdd 0 dc {vdd}
 Vsig src cm dc 0 ac 1 sin(0 10m 5meg 0)
 
-* Force 1 ns steps in the measuring window only
-Vtick tick 0 pwl(0 0 4u 0 4.0005u 1m 4.001u 0 r=4u)
+* Force 2 ns steps in the measuring window only, 100 a period of 5 MHz
+* At tt they read -33.28 dBc against -33.27 with 1 ns steps.
+Vtick tick 0 pwl(0 0 4u 0 4.001u 1m 4.002u 0 r=4u)
 Rtick tick 0 1k
 
 .include benches/nearest.inc
@@ -17,7 +18,7 @@ set wr_vecnames
 save v(out) v(cm)
 
 * 20 mVpp at 5 MHz from t = 0; the filter settles in 4 us (45 envelope time constants), then 20 periods are kept
-tran 1n 8u 4u 20n
+tran 2n 8u 4u 20n
 wrdata thd.txt v(out) v(cm)
 .endc
 .end

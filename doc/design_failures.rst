@@ -242,11 +242,24 @@ turn:
 
 Each change moved the loss to other draws, about one sample in ten each time, and which device first gives the NaN
 was not found. With the shorter vk1 resistor of the next section, samples 4 and 6 at tt are lost at code 0 (codes
-bench with 10 samples at tt, commit ad78795). A trace of the dynamic gmin stepping (ngdebug) of a converging op
-at tt shows where its 1700 iterations go: about 30 of its 66 steps creep near a diagonal gmin of 7.3e-8 S. Plain op
-runs with rshunt at 13 and 14.5 Mohm, which stand in for that diagonal gmin, give two different states, with the
-integrator nodes na and nb, both buffers' ea and nid of CFA2 about 1 V apart. The homotopy therefore crosses a fold
-there, and a mismatch draw can give NaN in that jump. The sign-off keeps noopiter alone, with which sample 4 at tt is lost, and the q mismatch rows stay in
+bench with 10 samples at tt, commit ad78795). Traces of the dynamic gmin stepping (ngdebug) in plain op runs at code 0, outside CI, show two separate
+troubles:
+
+- The failing draws break at the very first step, a diagonal gmin near 1e-3 S. That step gives NaN (the VBIC
+  temperature limiter reports it, with e1 of the PTAT core named), and after it every fallback fails at once, even
+  source stepping at 0% supply, so the NaN seems to stay in the simulator's state. The extraction drops the
+  schematic's selft=0, so the extracted npn13G2 run with self-heating. With selft=0 set again on all 92 extracted
+  npn13G2 of a copy (a diagnostic only, since signoff writes that netlist), the NaN message is gone and sample 4
+  converges, but sample 6 reaches a turning point of the gmin path at 1.83e-3 S.
+- A converging op at tt spends about 30 of its 66 gmin steps creeping near 7.3e-8 S. Op runs with rshunt at 13 and
+  14.5 Mohm, which stand in for that diagonal gmin, give two states with the integrator nodes na and nb, both
+  buffers' ea and nid of CFA2 about 1 V apart, and on sample 4 a false state with the DAC's gate line at 0.1 V and
+  IB near 2.5 uA at code 0. This crossing costs most of the op time but was not seen to fail.
+
+Other homotopies fail outright: gminsteps=0 (source stepping alone) meets a singular matrix at the inner nodes of
+the extracted dummy npn13G2, whose pins are all on vss, and gminsteps=100 (fixed gmin steps) loses all ten samples.
+A .nodeset of 87 nodes outside the core, taken from the nominal solution at code 0, converged 9 of 10 samples and
+lost sample 6. The sign-off keeps noopiter alone, with which sample 4 at tt is lost, and the q mismatch rows stay in
 the pending list with the figures of the other nine samples. The codes and edge benches now end their sweep at the
 first code without a live bias, so a lost sample fails its run in minutes instead of running into the time-out.
 
