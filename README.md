@@ -72,7 +72,8 @@ mismatch samples, doc/crossings.rst the crossings of the specification's ranges,
 stable z capacitance of the follower (1.41 to 1.54 pF).
 
 The planted start-up fault (`tests/faults/startup_open.patch`) is caught by startup_bias. startup_settling reads 0
-because the bias follows the 1 ms ramp, so that row does not yet show how fast the bias starts.
+because the bias follows the 1 ms ramp, so the project row startup_fast measures how fast the bias starts after a
+1 us ramp.
 
 The planted layout fault (`tests/faults/zd_detour.patch`) places the lane of the z-mirror gate line zd beyond the
 west edge of the npn array, so its tracks in bands r5 and r6 cross the whole array, and runs the line on round the
