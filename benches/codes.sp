@@ -12,22 +12,12 @@ save v(out) v(cm) v(vcm) v(in)
 * Sweep every code
 * The bias current is read from the operating point, so the post check can refuse a dead bias. A code without a
 * live bias ends the sweep, because each further failed operating point costs minutes and the run is void anyway.
-* The pin sources' gains are altered in place, which spares a netlist parse (about 1.3 s) at each code.
-setplot const
+* Each code starts from a fresh parse. With the pin gains altered in place the operating point depends on the codes
+* before it, and the patched core of the layout fault lost it at slow_cold, code 10.
 let i = 0
-let b0 = 0
-let b1 = 0
-let b2 = 0
-let b3 = 0
-while const.i < 16
-  let const.b0 = const.i - 2*floor(const.i/2)
-  let const.b1 = floor(const.i/2) - 2*floor(const.i/4)
-  let const.b2 = floor(const.i/4) - 2*floor(const.i/8)
-  let const.b3 = floor(const.i/8)
-  alter ed0 gain = $&const.b0
-  alter ed1 gain = $&const.b1
-  alter ed2 gain = $&const.b2
-  alter ed3 gain = $&const.b3
+while i < 16
+  alterparam code = $&const.i
+  reset
   op
   let ibu = 1e6*@n.xdut.xdac.xcasc2.nsg13_hv_nmos[ids]
   set n = $&const.i
