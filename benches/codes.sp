@@ -12,8 +12,7 @@ save v(out) v(cm) v(vcm) v(in)
 * Sweep every code
 * The bias current is read from the operating point, so the post check can refuse a dead bias. A code without a
 * live bias ends the sweep, because each further failed operating point costs minutes and the run is void anyway.
-* Each code starts from a fresh parse. With the pin gains altered in place the operating point depends on the codes
-* before it, and the patched core of the layout fault lost it at slow_cold, code 10.
+* Each code starts from a fresh parse, so its operating point search does not depend on the codes before it.
 let i = 0
 while i < 16
   alterparam code = $&const.i
