@@ -285,3 +285,22 @@ lowers kc by about 60 mV in every state. The soa bench at slow_cold on the redra
 slow_cold falls from 1.620 to 1.562 V and Q1's Vce from 0.423 to 0.365 V (the waveform copies). THD at slow_cold
 stays at -31.7 dBc and Q at 1.363 to 1.384 (thd and codes benches at slow_cold, same commit).
 
+
+
+Planted layout fault without an operating point
+-----------------------------------------------
+
+After the vk1 drop was shortened, the CI run of commit 0286be5 failed its fault check: the core patched with the
+first form of the layout fault (zd's lane beyond the array and the line looped round the south and up the east edge,
+59.4 fF) lost its operating point at slow_cold, code 12, so q_high gave no value there, and signoff requires a row
+to go from pass to fail. The patched core was then run with the codes bench at slow_cold (plain reset at each code)
+in five loop routings, outside CI: on Metal2 and Metal3 as before, on Metal3 alone, on Metal2 alone, 1 um further
+south, and with the lane 4 um further west. Each lost code 12, while the lane alone (at x = -2.1, -6.1 and
+-10.1 um) converged but lifted Q at fast_hot only to 1.594 to 1.599. A DC operating point does not see capacitance, so the loss most likely follows the
+matrix order that the extra nets give, as in the mismatch samples above.
+
+Fix: the fault keeps the lane and leaves a stub of zd round the south of the core, ending beyond the east edge
+instead of rising to the r6 track. It extracts at 53.8 fF, converges at every code of the three corners and gives
+q_max 1.548, 1.596 and 1.676 at slow_cold, tt and fast_hot (codes bench, patched commit aa2f4f1). Reverting the
+shorter vk1 drop was not an option, because it would make the design weaker so that the fault gets caught.
+

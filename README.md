@@ -76,11 +76,12 @@ because the bias follows the 1 ms ramp, so the project row startup_fast measures
 1 us ramp.
 
 The planted layout fault (`tests/faults/zd_detour.patch`) places the lane of the z-mirror gate line zd beyond the
-west edge of the npn array, so its tracks in bands r5 and r6 cross the whole array, and runs the line on round the
-south of the core on Metal2 and Metal3. The core still passes DRC and LVS, but zd extracts at 59.4 fF instead of
-13.4 fF and the lower z-mirror pole lifts Q. q_high catches it at fast_hot, where q_max rises from 1.431 to 1.703
-(`signoff sim signoff/elltune.toml codes --corner fast_hot --samples 0` on the clean and the patched core, commit
-a326acb). At tt and slow_cold it reads 1.617 and 1.566, just inside the limit, so the catch rests on fast_hot alone.
+west edge of the npn array, so its tracks in bands r5 and r6 cross the whole array, and leaves a stub of the line
+running round the south of the core on Metal2 and Metal3. The core still passes DRC and LVS, but zd extracts at
+53.8 fF instead of 13.4 fF and the lower z-mirror pole lifts Q. q_high catches it at fast_hot, where q_max rises
+from 1.434 to 1.676 (`signoff sim signoff/elltune.toml codes --corner fast_hot --samples 0` on the clean and the
+patched core, commit aa2f4f1). At tt and slow_cold it reads 1.596 and 1.548, inside the limit, so the catch rests
+on fast_hot alone.
 
 ## Commands
 
