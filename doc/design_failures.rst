@@ -259,8 +259,8 @@ troubles:
 Other homotopies fail outright: gminsteps=0 (source stepping alone) meets a singular matrix at the inner nodes of
 the extracted dummy npn13G2, whose pins are all on vss, and gminsteps=100 (fixed gmin steps) loses all ten samples.
 A .nodeset of 87 nodes outside the core, taken from the nominal solution at code 0, converged 9 of 10 samples and
-lost sample 6. The sign-off keeps noopiter alone, with which sample 4 at tt is lost, and the q mismatch rows stay in
-the pending list with the figures of the other nine samples. The codes and edge benches now end their sweep at the
+lost sample 6. The sign-off keeps noopiter alone, with which samples 4 and 6 at tt are lost (CI run of commit
+255cd03), and the q mismatch rows stay in the pending list with the figures of the other eight samples. The codes and edge benches now end their sweep at the
 first code without a live bias, so a lost sample fails its run in minutes instead of running into the time-out.
 
 Collector-emitter voltage before the bias arrives

@@ -172,8 +172,9 @@ the run that covers it. Rows still open are listed in the pending file.
      - CI took 44 minutes, mostly slow_cold runs that fell back to a transient operating point.
      - costs the CI time
      - F1, transients from the operating point, the code nearest 5 MHz found by bisection, and the f0 mismatch
-       rows on the two-code edge bench. On the extracted core the CI run still took 53 minutes (commit 928f948),
-       over the 30 that CI aims at, and the code sweeps stop at the first dead bias. Open.
+       rows on the two-code edge bench. On the extracted core the CI run took 53 minutes (commit 928f948). The
+       1 ms ramps now take 500 ns steps, the transient benches start their tones and steps near t = 0, and their
+       windows take 2 ns steps, so the CI run of commit 255cd03 took 24.9 minutes.
      - CI wall time, the bench times in the README
    * - F10
      - The step time and the nominal code stood in two or three files each, and the blocks are written in two

@@ -30,7 +30,7 @@ npn13G2, sg13_hv MOS, rppd and cap_cmim.
 
 ## Results
 
-Figures from the whole sign-off in CI (`bash .ci/run` on a clean clone of commit 928f948). Both conveyors are the
+Figures from the whole sign-off in CI (`bash .ci/run` on a clean clone of commit 255cd03). Both conveyors are the
 extracted CC-CFA core (layout/cccfa.py, capacitance extracted by signoff); ptat_bias, tune_dac, vcm_ref, C1 and C2
 are simulated from their schematic netlists with estimated wire loads. signoff prints these as "on the schematic"
 because those three blocks have no layout. Rows that are not met stand in `signoff/pending`.
@@ -38,32 +38,32 @@ because those three blocks have no layout. Rows that are not met stand in `signo
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | centre, f0 at the nominal code | 4.75 to 5.25 MHz | 4.822 (code 5) | | | met |
-| gain_typical, peak gain | 0 to 6 dB | 3.85 | | | met |
-| gain_design (design gain 3.85 dB) | within 0.1 dB | -0.005 | | | met |
-| gain_spread | within 0.9 dB | -0.005 | -0.29 | +0.29 | met |
+| gain_typical, peak gain | 0 to 6 dB | 3.86 | | | met |
+| gain_design (design gain 3.85 dB) | within 0.1 dB | +0.008 | | | met |
+| gain_spread | within 0.9 dB | +0.008 | -0.28 | +0.32 | met |
 | f0_lowest (code 0) | at most 3.5 MHz | 2.81 | 2.32 | 3.44 | met |
 | f0_highest (code 15) | at least 7 MHz | 8.52 | 7.09 | 10.32 | met |
 | code_step | at most 15% | 14.58 | 14.65 | 14.49 | met |
-| q_low, q_high | 1.1985 to 1.6215 | 1.376 to 1.400 | 1.361 to 1.382 | 1.403 to 1.431 | met |
-| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | sample 4 lost its operating point | | | pending |
-| f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.31 to +0.63 | -1.49 to +0.80 | -1.26 to +0.54 | met |
+| q_low, q_high | 1.1985 to 1.6215 | 1.378 to 1.403 | 1.363 to 1.384 | 1.406 to 1.434 | met |
+| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | samples 4 and 6 lost their operating point, the other eight 1.260 to 1.542 | | | pending |
+| f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.37 to +0.63 | -1.53 to +0.81 | -1.36 to +0.54 | met |
 | thd, 20 mVpp at 5 MHz | at most -36 dBc | -33.3 | -31.7 | -34.4 | pending |
 | thd_stretch | at most -42 dBc | -33.3 | -31.7 | -34.4 | stretch, missed |
-| noise, 0.5 to 10 MHz | at most 200 uVrms | 162.7 | 139.5 | 190.6 | met |
+| noise, 0.5 to 10 MHz | at most 200 uVrms | 162.8 | 139.5 | 190.8 | met |
 | supply_current, code 15 | at most 0.5 mA | 0.295 | | | met |
 | selectivity | at least 12 dB | 14.3 | 14.5 | 14.7 | met |
-| step_settling | at most 2% | 0.07 | 0.06 | 0.06 | met |
+| step_settling | at most 2% | 0.08 | 0.07 | 0.09 | met |
 | cfa_overshoot | at most 15% | 0.00 | 0.00 | 0.00 | met |
 | startup_bias (after 1 ms ramp) | at least 0.1 uA | 2.57 | 1.97 | 3.41 | met |
 | startup_settling | at most 50 us | 0 | 0 | 0 | met |
 | startup_fast (project, after a 1 us ramp) | at most 50 us | 16.0 | 24.1 | 13.2 | met |
 | startup_bias_level (project) | within 5% of the operating point | 0.00 | -0.02 | 0.00 | met |
-| startup_output (project) | at most 10 mV | 1.08 | 1.35 | 0.72 | met |
+| startup_output (project) | at most 10 mV | 1.02 | 1.32 | 0.65 | met |
 | vcm_isolation (project) | at most 1% | 0.81 | 0.87 | 0.74 | met |
-| npn_vce (project) | at most 1.5 V | 1.419 | 1.513 | 1.482 | pending |
-| offset_stretch (30 samples) | mean and 3 sigma within 15 mV | sample 4 lost its operating point | | | stretch, not measured |
-| f0_lowest_mismatch (project, 10 samples) | at most 3.5 MHz | | | 3.43 to 3.83, 4 outside | pending |
-| f0_highest_mismatch (project, 10 samples) | at least 7 MHz | | 6.97 to 7.86, 1 outside | | pending |
+| npn_vce (project) | at most 1.5 V | 1.344 | 1.461 | 1.393 | met |
+| offset_stretch (30 samples) | mean and 3 sigma within 15 mV | samples 4, 6 and 23 lost their operating point | | | stretch, not measured |
+| f0_lowest_mismatch (project, 10 samples) | at most 3.5 MHz | | | 3.43 to 3.83, 4 outside | pending, out of reach |
+| f0_highest_mismatch (project, 10 samples) | at least 7 MHz | | 6.97 to 7.85, 1 outside | | pending, out of reach |
 | model_f0 | within 3% | | | | not built |
 
 The core alone (`signoff run signoff/cccfa.toml`, same CI run) passes drc, lvs and pex, and its x-terminal law
@@ -170,29 +170,32 @@ stack budget (doc/stack_budget.rst) shows how the loop fits 3.0 V at -20 C.
 
 ## Bench CPU time
 
-Time of each bench run in the CI run of commit 928f948, from the times its deck and log were written. Up to eight
+Time of each bench run in the CI run of commit 255cd03, from the times its deck and log were written. Up to eight
 single-threaded ngspice runs shared the 8 cores, so each figure is close to that run's CPU time. Every whole-filter
-bench simulates the extracted core. The whole CI run took 53 minutes of wall time, of which the spec check took
-37.8 and the two planted faults 14.3, over the 30 minutes that CI aims at. The slow_cold runs of soa and startup
-and the ten codes samples set the length. It ended SIGNOFF OPEN with 21 of 28 spec items met, both faults caught,
-and 153 unit tests passed.
+bench simulates the extracted core. The whole CI run took 24.9 minutes of wall time, of which the spec check took
+19.8 and the two planted faults 4.6. It ended SIGNOFF OPEN with 22 of 28 spec items met, both faults caught, and
+153 unit tests passed. A codes run whose mismatch sample loses its operating point takes longest (464 s), because
+ngspice tries every fallback before the run is void.
 
 | Bench | Median seconds a run | Runs in CI |
 |---|---|---|
-| codes | 293 | 3 corners and 10 mismatch samples |
-| drift | 55 | 12 |
-| thd | 337 | 3 |
-| tran | 372 | 3 |
-| step | 233 | 3 |
-| cfa_step | 126 | 3 |
-| noise | 41 | 3 |
-| supply | 33 | 1 |
-| offset | 10 | 30 |
-| startup | 578 | 3, and 3 more for the planted start-up fault |
-| soa | 635 | 3 |
+| codes | 260 | 3 corners and 10 mismatch samples |
+| drift | 45 | 12 |
+| thd | 216 | 3 |
+| tran | 187 | 3 |
+| step | 126 | 3 |
+| cfa_step | 57 | 3 |
+| noise | 50 | 3 |
+| supply | 35 | 1 |
+| offset | 9 | 30 |
+| startup | 75 | 3, and 3 more for the planted start-up fault |
+| soa | 166 | 3 |
 | startup_fast | 90 | 3 |
-| edge | 32 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
+| edge | 28 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
 
+The transient benches start from the operating point, with their tones and steps near t = 0, and force 2 ns steps
+only in the window that they measure. The 1 ms supply ramps of startup and soa take 500 ns steps, under 2 mV of
+supply each, and the 1 us ramp of soa 10 ns steps.
 thd, tran, step and noise find the code nearest 5 MHz by bisection over the codes (benches/nearest.inc), and the
 two f0 mismatch rows run edge, which simulates codes 0 and 15 only. The planted layout fault reruns codes at the
 three corners. The sign-off runs ngspice with noopiter, so every operating point starts from gmin stepping (Design
