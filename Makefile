@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/elltune.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test pytest signoff typ tune corners crossings matching stability soa layout rules picture lvs pex model datasheet
+.PHONY: test pytest signoff typ tune corners crossings matching stability lags soa layout rules picture lvs pex model datasheet
 
 # Run the unit tests, then the whole sign-off
 test: pytest signoff
@@ -16,13 +16,13 @@ signoff: benches/soa.sp layout rules
 	signoff run signoff/cccfa.toml
 	signoff run $(CONFIG)
 
-# Print f0, Q, peak gain and THD at the typical corner
-# A missed row makes signoff sim exit non-zero, which must not hide the figures; the report fails on a missing one
+# Print f0, Q, peak gain and THD at the code nearest 5 MHz, typical corner
+# The thd bench finds the code, takes its response and one transient. A missed row makes signoff sim exit
+# non-zero, which must not hide the figures; the report fails on a missing one.
 typ: layout
 	@mkdir -p build
-	$(SIM) codes --corner tt --samples 0 | tee build/typ_codes.log || true
-	$(SIM) thd --corner tt --samples 0 | tee build/typ_thd.log || true
-	python3 -m elltune.report typ build/typ_codes.log build/typ_thd.log
+	$(SIM) thd --corner tt --samples 0 -j 1 | tee build/typ_thd.log || true
+	python3 -m elltune.report typ build/typ_thd.log
 
 # Print the frequency response at one code
 tune: layout
@@ -46,6 +46,14 @@ matching: layout
 	@mkdir -p build
 	$(SIM) tune match --corner tt --samples 30 --at code=5 --out build/matching | tee build/matching_sim.log; \
 	  simulated=$$?; python3 -m elltune.matching build/matching | tee build/matching.log && exit $$simulated
+
+# Measure the lags of the I1 copy and of the z halves at 5 MHz, on the schematic conveyor with extracted wire loads
+lags: layout
+	@mkdir -p build
+	signoff extract signoff/cccfa.toml
+	python3 benches/make_lag.py build/extracted/cccfa.spice
+	$(SIM) lag --corner tt,slow_cold,fast_hot --samples 0 --out build/lags | tee build/lags.log
+	$(SIM) lag --corner slow_cold --samples 0 --at code=8 --out build/lags_code8 | tee build/lags_code8.log
 
 # Find the smallest stable z capacitance of the conveyor follower at three corners
 stability: layout

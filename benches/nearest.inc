@@ -14,6 +14,14 @@ while const.high - const.low > 1
   alterparam code = $&const.mid
   reset
   ac dec 400 3e6 8.5e6
+
+  * Refuse a step without a live bias, because a failed measure keeps the previous code's peak
+  let ib_search = 1e6*@n.xdut.xdac.xcasc2.nsg13_hv_nmos[ids]
+  if ib_search > 0.05
+  else
+    echo "search: refused code $&const.mid, its operating point has no live bias"
+    quit
+  end
   meas ac fpk max_at vdb(out)
   echo "search: code $&const.mid peaks at $&fpk Hz"
   if fpk < 5e6

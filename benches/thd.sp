@@ -17,6 +17,10 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(cm)
 
+* Record the response at the chosen code for make typ
+ac dec 200 1e6 2.5e7
+wrdata thd_ac.txt v(out) v(cm)
+
 * 20 mVpp at 5 MHz from t = 0; the filter settles in 4 us (45 envelope time constants), then 20 periods are kept
 tran 2n 8u 4u 20n
 wrdata thd.txt v(out) v(cm)

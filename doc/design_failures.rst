@@ -263,6 +263,69 @@ lost sample 6. The sign-off keeps noopiter alone, with which samples 4 and 6 at 
 255cd03), and the q mismatch rows stay in the pending list with the figures of the other eight samples. The codes and edge benches now end their sweep at the
 first code without a live bias, so a lost sample fails its run in minutes instead of running into the time-out.
 
+Operating point of the mismatch samples, cause found
+----------------------------------------------------
+
+The losses of the section above were traced on plain op decks outside CI, built from the run folders of
+``signoff sim signoff/elltune.toml codes --corner tt --samples 10`` (extracted core, commit 48bc72f) with the
+sign-off options. Of seeds 1 to 30 at tt and code 0, seeds 4, 6 and 23 lost the operating point, the same draws
+that the codes and offset benches had lost.
+
+- The NaN message is not the failure. "The temperature limiting function received NaN" appears in the first
+  dynamic gmin step (1e-3 S) of every run, the converging ones too. It comes from the extracted npn13G2, which run
+  with the kit's self-heating: with self-heating left on any one group of the core's npn13G2 and off on the rest
+  the message appears, and with it off on all of them it does not (nominal tt, code 0). ngspice names the first
+  node of the matrix (xbias.e1) in its NaN warnings, whichever device made the NaN.
+- The failures are turning points of the gmin path, at two places. With ngspice's debug trace, sample 6
+  (self-heating off on a copy) and sample 4 (as extracted) both creep to a gmin of 1.83 and 1.74 mS and stop
+  there, and the last step then diverges. Op runs of sample 6 with rshunt from 300 to 800 ohm, which load every
+  node as that gmin does, show why: e1 of the PTAT core sits near 1.4 V, so the single npn Q1, whose collector and
+  base are on vdd, carries about 2.5 mA at a Vbe near 1.9 V. That is far outside the region its model describes,
+  and nothing but gmin limits the current, because the pMOS below e1 drains into nodes that gmin holds near 0 V.
+- With that mended, slow_cold lost the operating point at code 11 in the noise bench's code search, and at 85 C,
+  3.0 V in a drift run. The trace of code 11 stops near 98 nS of gmin. Op runs with rshunt from 5 to 15 Mohm show
+  the node that turns: k, the start-up sense node of the PTAT block, drops from 0.64 V to 28 mV between 10 and
+  10.5 Mohm, while the cascode line vcas jumps by 0.13 V. The two 0.3 by 10 um pMOS that pull k up carry only 30
+  to 330 nA in operation, so at 0.1 uS the gmin on k is as strong as its pull-up, and the start-up rests half on.
+
+Fix, in ptat_bias only:
+
+1. The npn of the PTAT core hang from a node top, fed from vdd through one 10 kohm rppd. At 2 mS of gmin the
+   resistor limits the eleven units to about 0.25 mA together, and the drop at the operating point (0.07 V at
+   slow_cold) is common to every branch, so delta Vbe and IB keep their values (IB -0.03% at tt and -0.04% at
+   slow_cold code 15, and the cascode under g1 keeps 0.19 V of Vds at slow_cold). A 3 kohm resistor converged seeds
+   1 to 30 at code 0 as well and was not kept, because it limits the current three times less.
+2. A 150 fF cap_cmim ties top to vdd. With the resistor alone the startup and soa benches at slow_cold stopped
+   at 0.65 ms of their 1 ms ramp with "Timestep too small" in an npn13G2 of CFA1, on a plain copy of the startup
+   deck as well. With the capacitor, or with a 3 kohm resistor, or with none, the same deck finished. The
+   capacitor does not change any operating point, so every op run below stands for it too.
+3. The start-up pull-up devices are 4 um long instead of 10 um. They carry 70 to 790 nA once the core runs, and k
+   stays at 0.7 to 6.9 mV at the three corners (code 15), so the start-up switch is still off and IB is unchanged
+   in every digit printed.
+
+On the plain op decks with the first and third changes every case converged without a transient fallback: 60 tt mismatch runs
+(seeds 1 to 30, codes 0 and 15), 20 at slow_cold and 20 at fast_hot (seeds 1 to 10, codes 0 and 15), the 16
+codes at slow_cold and at fast_hot, and codes 0, 5 and 15 at the four temperature and supply ends of the drift
+row on each process corner (36 runs). Without the third change, slow_cold code 11 still failed on the same deck.
+The bench figures of the whole sign-off are in the README.
+
+No simulator option was changed. The NaN message of the first gmin step stays, because the extraction cannot
+carry the schematic's selft=0, and every run recovers from it.
+
+The PTAT pair as 8 against 64 units was tried twice more on top of these changes, on the plain op decks:
+
+4. The same topology (Q1 and its two copies 8 units each, Q2 64 units, all hanging from top), with the first
+   change only: 16 of seeds 1 to 30 at tt lost the operating point at code 0, with a turning point near 64 nS and
+   NaN after it. A likely reason, not shown, is that the diagonal gmin on the internal nodes of 88 devices that
+   sit 2 to 3 V above vss leaks tens of microamps against a 2 uA core.
+5. The arrays moved to the bottom (emitters on vss, 8 and 64 units), an nMOS pair of 400 um2 a side on e1 and on
+   the PTAT resistor, and a pMOS mirror above with two more copies for the output reference and the cascode line.
+   With the 10 um pull-ups, 60 of 60 runs at tt converged (seeds 1 to 30, codes 0 and 15) and the block alone
+   spread iref by 2.1% against 6.2% (40 seeds), but at slow_cold 30 of 60 runs lost the operating point. With the
+   4 um pull-ups, 9 of 20 runs at slow_cold (seeds 1 to 10, codes 0 and 15) still lost it.
+
+The pair stays one unit against eight, and the pending list keeps it open with these attempts.
+
 Collector-emitter voltage before the bias arrives
 -------------------------------------------------
 

@@ -27,8 +27,10 @@ First review
    * - R2
      - z mirrors sized for 1% alpha put their pole near 5 f0, and Q rises to 2 to 4.
      - blocks the design
-     - z mirrors use 2 um by 0.5 um sg13_hv pMOS units and single npn13G2 units. The alpha pole is 264 MHz at
-       tt and code 15 (31 f0). First-order Q is set near 1.30 with C1/C2 = 0.83.
+     - The z mirror uses 2 um by 1 um sg13_hv pMOS units and the I1 copies 2 um by 4 um nMOS, the z sink is three
+       quads of unit npn13G2 against the two of Q2. The excess phase of this path lifts Q, so C1/C2 = 0.58 at
+       23.1 pF^2 sets the first-order Q near 1.08 and Q is 1.40 at tt and the nominal code on the extracted core
+       (CI run of commit 255cd03).
      - q_low, q_high, q_low_mismatch, q_high_mismatch, cfa_overshoot
    * - R3
      - The one-junction law gives HD3 near -33 dBc with 16 mV across x at -20 C.
@@ -39,7 +41,8 @@ First review
    * - R4
      - The DAC law gave 1.886 uA at code 15 and 6.81 MHz at slow_cold.
      - costs f0_highest
-     - IB = Ilsb (6.8 + code) with Ilsb = 0.091 iref, centred from simulated corner values.
+     - IB = Ilsb (6.6 + code) with Ilsb = iref/9 (111 nA), centred from simulated corner values after the IB,
+       C1 and C2 scaling for noise (Design failures, "Tuning window after the IB scaling").
      - f0_lowest, f0_highest, code_step at every corner
    * - R5
      - Signal current through the vcm pin enters the transfer function (Q 0.95, f0 off by 7.5%).
@@ -60,7 +63,8 @@ First review
    * - R8
      - A 1 ms ramp at a 1 ns step ceiling takes 3 to 18 minutes a run.
      - costs CI time
-     - startup and soa use a 50 ns ceiling. Other transients use a 10 us ramp and save only the measuring window.
+     - startup and soa take 500 ns steps on their 1 ms ramps. Other transients start from the operating point with
+       no ramp and force 2 ns steps only in the measuring window, and save only the nodes they measure.
      - CI wall time and the bench times in the README
 
 Second review
@@ -229,3 +233,87 @@ Review of the revised plan
      - costs the CI time
      - As F9. Bench times recorded again on the extracted core.
      - CI wall time, the README bench table
+
+Review of the drawn core
+------------------------
+
+The drawn and extracted core was read again with its CI run, its thd waveforms split into harmonics, and single
+bench runs at a fixed code. A second reading of the revised distortion and model plan, by hand calculation, added
+K1 to K4. Rows still open are listed in the pending file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 33 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - THD is second order: HD2 -33.4, -31.9 and -34.5 dBc against HD3 -47.9, -45.4 and -50.1 dBc at tt,
+       slow_cold and fast_hot, because the copy of I1 that Qy1 and Q3 carry is late.
+     - fails the THD row at every corner
+     - Open. The lags are measured: the copy is 17.5 degrees late at tt (11.3 of them in the nMOS copy mirror) and
+       the halves of z are 15 to 18 degrees apart (Distortion record). The core is not redesigned yet.
+     - thd and thd_stretch at every corner, HD2 and HD3 printed, ``make lags``
+   * - H2
+     - Mismatch samples 4 and 6 at tt lost the operating point, so the q mismatch rows and offset_stretch gave no
+       figure.
+     - leaves two locked rows without a figure
+     - Two turning points of the gmin path were found, at 1.8 mS (the PTAT npn, hung from vdd, carried milliamps at
+       a Vbe near 1.9 V) and at 0.1 uS (the start-up sense node k, pulled up by 30 nA). The PTAT npn hang from a
+       node fed through 10 kohm with 150 fF to vdd, and the pull-ups carry 70 to 790 nA. No option was changed
+       (Design failures, "Operating point of the mismatch samples, cause found"). The PTAT pair of 8 against 64
+       units was tried twice more and stays open.
+     - q_low_mismatch and q_high_mismatch with 10 of 10 samples, offset_stretch with 30 of 30
+   * - H3
+     - The distortion attempts changed sizes without a measured cause.
+     - hides the cure
+     - The thd post prints thd.hd2_db and thd.hd3_db, and the Distortion record gives the harmonics and lags at
+       every corner.
+     - thd figures, Distortion record
+   * - H4
+     - A faster z path could stop the layout fault from being caught.
+     - the layout fault may stop being caught
+     - The core is unchanged, so the fault is checked again at every landing.
+     - faults in CI
+   * - H5
+     - make typ ran the 16-code codes bench and then thd with its own search, 8 min 57 s on one core.
+     - costs the first command
+     - make typ runs the thd bench alone. It finds the code nearest 5 MHz, takes its AC response and one
+       transient, and the report says beside each figure which limit it meets.
+     - ``make typ`` on a fresh clone, time in the README
+   * - H6
+     - The R2 row named 2 um by 0.5 um units and C1/C2 = 0.83.
+     - documents disagree with the design
+     - R2, R4 and R8 are brought to the design as it stands.
+     - reading
+   * - H7
+     - A code search whose step lost its operating point kept the previous code's peak.
+     - a search can pick the wrong code without a word
+     - The search reads IB after each step and stops with the code named when the bias is not alive, and the post
+       names the search step behind any transient fallback.
+     - thd, noise, tran and step at every corner, tests of the post checks
+   * - K1
+     - Short copies alone spread Rx by about 9.4% and push Q samples to the 1.1985 limit.
+     - blocks the planned THD fix
+     - Open with H1. The lag record shows short copies also lose 11% of DC copy accuracy at slow_cold.
+     - thd, q mismatch rows, Mismatch record
+   * - K2
+     - A model that keeps I1 on time and lags only I2's path reads Q near 1.85.
+     - model records wrong
+     - Open with the model.
+     - model bench (not built yet)
+   * - K3
+     - The copy lag cannot be measured at the ports.
+     - the copy lag cannot be measured at the ports
+     - The lags are measured on the schematic conveyor loaded with the extraction's node capacitances, and the
+       record says so.
+     - Distortion record
+   * - K4
+     - Scaling IB, C1 and C2 by k holds f0 only while the 1 kohm source is small against Rx2, so the window bounds
+       k near 1.8.
+     - bounds the IB scaling
+     - Open with H1. The tuning-window budget carries Rs, and K and Ilsb are re-cut with every k tried.
+     - f0_lowest, f0_highest, code_step at every corner

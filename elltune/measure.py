@@ -212,22 +212,37 @@ def tone_amplitudes(t, v, freqs, cycles_of=None):
     return _fit_tones(t, v, freqs, period)
 
 
-def thd_db(t, v, f0, harmonics=7):
-    """Harmonics 2 to harmonics against the fundamental f0 (Hz), in dB, over at most the last 20 periods."""
+def _harmonics(t, v, f0, highest, name):
+    """Amplitudes of f0 (Hz) and its harmonics up to highest, over at most the last 20 periods."""
     t, v = _record(t, v)
-    if int(harmonics) != harmonics or harmonics < 2:
-        raise ValueError(f"harmonics must be an integer of at least 2, not {harmonics!r}")
+    if int(highest) != highest or highest < 2:
+        raise ValueError(f"{name} must be an integer of at least 2, not {highest!r}")
     if not f0 > 0:
         raise ValueError(f"f0 must be positive, not {f0!r}")
-    freqs = f0 * np.arange(1, int(harmonics) + 1)
+    freqs = f0 * np.arange(1, int(highest) + 1)
     amplitudes = _fit_tones(t, v, freqs, 1 / f0, MAX_THD_PERIODS)
-    fundamental = amplitudes[0] ** 2
-    if fundamental == 0:
+
+    # a fit of a flat record leaves rounding residue, not zero
+    if amplitudes[0] <= 1e-9 * float(np.max(np.abs(v))):
         raise ValueError(f"the record holds no fundamental at {f0:.6g} Hz")
+    return amplitudes
+
+
+def thd_db(t, v, f0, harmonics=7):
+    """Harmonics 2 to harmonics against the fundamental f0 (Hz), in dB, over at most the last 20 periods."""
+    amplitudes = _harmonics(t, v, f0, harmonics, "harmonics")
     distortion = float(np.sum(amplitudes[1:] ** 2))
     if distortion == 0:
         return -math.inf
-    return 10 * math.log10(distortion / fundamental)
+    return 10 * math.log10(distortion / amplitudes[0] ** 2)
+
+
+def harmonic_db(t, v, f0, order):
+    """One harmonic of f0 (Hz) against the fundamental, in dB, over at most the last 20 periods."""
+    amplitudes = _harmonics(t, v, f0, order, "order")
+    if amplitudes[-1] == 0:
+        return -math.inf
+    return 20 * math.log10(amplitudes[-1] / amplitudes[0])
 
 
 def rejection_db(t, v, f_pass, f_stop):

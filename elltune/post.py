@@ -47,10 +47,24 @@ def check_operating_point(folder):
     if not log.is_file():
         raise SystemExit(f"post: {log} is missing")
     text = log.read_text(errors="replace")
+    refused = re.search(r"^search: refused code (\d+)", text, re.MULTILINE)
+    if refused:
+        raise SystemExit(f"post: the code search refused code {refused.group(1)}, whose operating point has no "
+                         f"live bias")
     fallbacks = text.count("Transient op started")
     if fallbacks:
         raise SystemExit(f"post: the operating point fell back to ngspice's transient op {fallbacks} time(s) "
-                         f"in this run, so its figures are not DC results")
+                         f"in this run{search_steps(text)}, so its figures are not DC results")
+
+
+def search_steps(text):
+    """Name the code search steps whose analysis followed a transient fallback, if any."""
+    codes = []
+    for chunk in text.split("Transient op started")[1:]:
+        step = re.search(r"^search: code (\d+) peaks", chunk, re.MULTILINE)
+        if step and not re.search(r"^Note: Starting dynamic gmin stepping", chunk[:step.start()], re.MULTILINE):
+            codes.append(step.group(1))
+    return f" (at code {', '.join(codes)} of the code search)" if codes else ""
 
 
 def logged_value(folder, name):
@@ -143,8 +157,17 @@ def drift(args):
 
 def thd(args):
     check_operating_point(run_dir())
+    response = read_wrdata(run_dir() / "thd_ac.txt")
+    peak = measure.bandpass_peak(response["frequency"], difference(response, "v(out)"))
+    emit("f0_mhz", peak.f0 / 1e6)
+    emit("q", peak.q)
+    emit("gain_db", peak.gain_db)
+
     data = read_wrdata(run_dir() / "thd.txt")
-    emit("thd_db", measure.thd_db(data["time"], difference(data, "v(out)"), 5e6))
+    out = difference(data, "v(out)")
+    emit("thd_db", measure.thd_db(data["time"], out, 5e6))
+    emit("hd2_db", measure.harmonic_db(data["time"], out, 5e6, 2))
+    emit("hd3_db", measure.harmonic_db(data["time"], out, 5e6, 3))
 
 
 def tran(args):

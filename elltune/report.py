@@ -2,12 +2,15 @@
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from elltune import measure
 from elltune.spicedata import read_wrdata
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "elltune.limits.toml"
 
 
 def check_code(text):
@@ -40,19 +43,51 @@ def figures_from_log(path, bench):
     return figures
 
 
-def typ(codes_log, thd_log):
-    codes = figures_from_log(codes_log, "codes")
-    thd = figures_from_log(thd_log, "thd")
+def limits_of(path, names):
+    """Return {row: (min, max)} for the named rows of a limits file, None where a side is open."""
+    with open(path, "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    missing = [name for name in names if name not in rows]
+    if missing:
+        raise SystemExit(f"report: {path} has no row {', '.join(missing)}")
+    return {name: (rows[name].get("min"), rows[name].get("max")) for name in names}
+
+
+def bounds_text(low, high):
+    if low is None:
+        return f"at most {high}"
+    if high is None:
+        return f"at least {low}"
+    return f"{low} to {high}"
+
+
+def verdict(value, low, high):
+    if (low is not None and value < low) or (high is not None and value > high):
+        return "misses"
+    return "meets"
+
+
+def typ(thd_log, limits_path=LIMITS):
+    figures = figures_from_log(thd_log, "thd")
+    missing = [name for name in ("code", "f0_mhz", "q", "gain_db", "thd_db", "hd2_db", "hd3_db") if name not in figures]
+    if missing:
+        raise SystemExit(f"report: {thd_log} holds no {', '.join(missing)} of the thd bench")
+    limits = limits_of(limits_path, ["centre", "q_low", "q_high", "gain_typical", "thd", "thd_stretch"])
+    q_limits = (limits["q_low"][0], limits["q_high"][1])
     rows = [
-        ("nominal code", codes["nominal_code"], ""),
-        ("f0", codes["f0_nominal_mhz"], "MHz"),
-        ("Q", codes["q_nominal"], ""),
-        ("peak gain", codes["gain_db"], "dB"),
-        ("THD, 20 mVpp at 5 MHz", thd["thd_db"], "dBc"),
+        ("nominal code", figures["code"], "", []),
+        ("f0", figures["f0_mhz"], "MHz", [("centre", limits["centre"])]),
+        ("Q", figures["q"], "", [("q_low and q_high", q_limits)]),
+        ("peak gain", figures["gain_db"], "dB", [("gain_typical", limits["gain_typical"])]),
+        ("THD, 20 mVpp at 5 MHz", figures["thd_db"], "dBc",
+         [("thd", limits["thd"]), ("thd_stretch", limits["thd_stretch"])]),
+        ("HD2", figures["hd2_db"], "dBc", []),
+        ("HD3", figures["hd3_db"], "dBc", []),
     ]
     print("Elltune at tt (27 C, 3.3 V), extracted CC-CFA core, other blocks from their schematics")
-    for name, value, unit in rows:
-        print(f"  {name:24s} {value:10.4g} {unit}")
+    for name, value, unit, checks in rows:
+        said = "; ".join(f"{verdict(value, *bounds)} {row} ({bounds_text(*bounds)})" for row, bounds in checks)
+        print(f"  {name:24s} {value:10.4g} {unit:4s} {said}".rstrip())
 
 
 def tune(folder):
@@ -78,8 +113,8 @@ def main(argv=None):
     command, rest = argv[0], argv[1:]
     if command == "check-code" and len(rest) == 1:
         print(f"tune: code {check_code(rest[0])}")
-    elif command == "typ" and len(rest) == 2:
-        typ(*rest)
+    elif command == "typ" and len(rest) == 1:
+        typ(rest[0])
     elif command == "tune" and len(rest) == 1:
         tune(rest[0])
     else:

@@ -2,19 +2,28 @@
 
 .subckt ptat_bias vdd vss iref ia1 ia2 ivcm
 
+* Feed the npn tops through one resistor
+* Without it every npn hangs from vdd onto an emitter that only gmin holds while the operating point is
+* searched. Near 1.8 mS of gmin a unit then carried milliamps at a Vbe near 1.9 V, far outside its model, and
+* the gmin path turned back there. The drop is common to every branch, so it leaves delta Vbe alone.
+xtop vdd top vss rppd w=1u l=36u b=0 ; 10 kohm, 0.07 to 0.1 V at the four branches, limits the tops to 0.25 mA
+* The capacitor ties top to vdd for fast edges. Without it the 1 ms ramp at slow_cold stopped at 0.65 ms with a
+* timestep too small in CFA1.
+xcap_top top vdd cap_cmim w=10u l=10u ; 150 fF, a 1.5 ns time constant with the resistor
+
 * Build the delta Vbe core
-* Every npn13G2 is diode-connected from vdd and its Vce equals its Vbe at any supply. selft=0 because
+* Every npn13G2 is diode-connected from top and its Vce equals its Vbe at any supply. selft=0 because
 * microamp currents heat a device by millikelvin only.
 * The eight units of Q2 are laid out as a 3 x 3 array with Q1 in the middle.
-xq1 vdd vdd e1 vss npn13G2 Nx=1 selft=0 ; one unit against eight gives N = 8
-xq2_1 vdd vdd e2 vss npn13G2 Nx=1 selft=0 ; repeated unit of N = 8
-xq2_2 vdd vdd e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
-xq2_3 vdd vdd e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
-xq2_4 vdd vdd e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
-xq2_5 vdd vdd e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
-xq2_6 vdd vdd e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
-xq2_7 vdd vdd e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
-xq2_8 vdd vdd e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
+xq1 top top e1 vss npn13G2 Nx=1 selft=0 ; one unit against eight gives N = 8
+xq2_1 top top e2 vss npn13G2 Nx=1 selft=0 ; repeated unit of N = 8
+xq2_2 top top e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
+xq2_3 top top e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
+xq2_4 top top e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
+xq2_5 top top e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
+xq2_6 top top e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
+xq2_7 top top e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
+xq2_8 top top e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
 xptat e2 s2 vss rppd w=1u l=99.8u ; 2.15 uA a branch at 27 C, trimmed so the 16 codes span 3.5 to 7 MHz at fast_hot and slow_cold
 
 * Match the pMOS pair
@@ -43,7 +52,7 @@ xdeg_mirror s1 vss vss rppd w=0.5u l=48u b=4 ; same as the reference diode
 * Copy the diode branch for the output reference
 * The third copy feeds its own reference, which drives the gate filter. With the filter on the core reference
 * instead, the loop settles with a time constant near 7 us at slow_cold.
-xq3 vdd vdd e3 vss npn13G2 Nx=1 selft=0 ; same as Q1
+xq3 top top e3 vss npn13G2 Nx=1 selft=0 ; same as Q1
 xmatch3 m3 g1 e3 e3 sg13_hv_pmos w=10u l=5u ad=3.4p as=3.4p pd=20.68u ps=20.68u ; same as the pair
 xhold3_1 nr g1 m3 e3 sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u ; short, holds the Vsd of xmatch3
 xhold3_2 nr g1 m3 e3 sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u ; second short device
@@ -53,7 +62,7 @@ xdeg_out so vss vss rppd w=0.5u l=48u b=4 ; same as the reference diode
 
 * Bias the cascodes
 * A cascode diode over a reference unit puts every output main device at the reference Vds.
-xq4 vdd vdd e4 vss npn13G2 Nx=1 selft=0 ; same as Q1
+xq4 top top e4 vss npn13G2 Nx=1 selft=0 ; same as Q1
 xmatch4 m4 g1 e4 e4 sg13_hv_pmos w=10u l=5u ad=3.4p as=3.4p pd=20.68u ps=20.68u ; same as the pair
 xhold4_1 vcas g1 m4 e4 sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u ; short, holds the Vsd of xmatch4
 xhold4_2 vcas g1 m4 e4 sg13_hv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u ; second short device
@@ -119,8 +128,10 @@ xdeg_ivcm ivcms vss vss rppd w=0.5u l=48u b=4 ; five segments for two units
 
 * Start the core
 * xstart pulls the pMOS gates low while k is high, which is whenever the output reference is dead.
-xpullup_1 su vcas vdd vdd sg13_hv_pmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum width and 10 um long, fully on at power-up
-xpullup_2 k vcas su vdd sg13_hv_pmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; in series, 30 to 330 nA once the core runs
+* The pull-up carries 70 to 790 nA once the core runs, so gmin near 0.1 uS cannot move k while the operating
+* point is searched. At 30 to 330 nA the gmin path turned back near 0.1 uS, as k fell from 0.6 V to 30 mV.
+xpullup_1 su vcas vdd vdd sg13_hv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum width, fully on at power-up
+xpullup_2 k vcas su vdd sg13_hv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; in series, k stays under 7 mV at every corner
 xsense k nr vss vss sg13_hv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; reference unit, holds k low while nr is alive
 xstart g1 k vss vss sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small, leaks femtoamps while k is low
 
@@ -131,6 +142,7 @@ xwire_nr nr vss cparasitic c=4f ; estimate
 xwire_vcas vcas vss cparasitic c=5f ; estimate
 xwire_ngf ngf vss cparasitic c=8f ; estimate
 xwire_vcf vcf vss cparasitic c=8f ; estimate
+xwire_top top vss cparasitic c=6f ; estimate
 xwire_e1 e1 vss cparasitic c=3f ; estimate
 xwire_s2 s2 vss cparasitic c=3f ; estimate
 xwire_k k vss cparasitic c=2f ; estimate

@@ -6,8 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from elltune.measure import (bandpass_peak, code_figures, overshoot_pct, peak_to_peak, rejection_db, settle_time,
-                             step_residual_pct, swing_frequency, thd_db, tone_amplitudes, worst)
+from elltune.measure import (bandpass_peak, code_figures, harmonic_db, overshoot_pct, peak_to_peak, rejection_db,
+                             settle_time, step_residual_pct, swing_frequency, thd_db, tone_amplitudes, worst)
 
 
 def uneven_time(stop, shortest, longest, seed):
@@ -167,12 +167,30 @@ def test_thd_of_known_harmonics():
     assert thd_db(t, v, f0) == pytest.approx(expected, abs=0.2)
     assert thd_db(t, v, f0, harmonics=2) == pytest.approx(-40.0, abs=0.2)
 
+    # HD3 sits 1.9 dB under HD2, so a swapped order shows
+    print("measuring HD2 and HD3 of the same tone")
+    assert harmonic_db(t, v, f0, 2) == pytest.approx(-40.0, abs=0.2)
+    assert harmonic_db(t, v, f0, 3) == pytest.approx(20 * math.log10(0.08e-3 / 10e-3), abs=0.2)
+
 
 def test_thd_short_record_fails():
     print("expecting THD of less than one period to fail")
     t = uneven_time(0.15e-6, 0.5e-9, 2e-9, seed=5)
     with pytest.raises(ValueError, match="shorter than one common period"):
         thd_db(t, np.sin(2 * np.pi * 5e6 * t), 5e6)
+
+
+def test_harmonic_of_bad_input_fails():
+    print("expecting a harmonic of order 1, of a short record and of a flat record to fail")
+    f0 = 5e6
+    t = uneven_time(30 / f0, 0.5e-9, 2e-9, seed=8)
+    with pytest.raises(ValueError, match="order must be an integer of at least 2"):
+        harmonic_db(t, np.sin(2 * np.pi * f0 * t), f0, 1)
+    short = uneven_time(0.15e-6, 0.5e-9, 2e-9, seed=9)
+    with pytest.raises(ValueError, match="shorter than one common period"):
+        harmonic_db(short, np.sin(2 * np.pi * f0 * short), f0, 2)
+    with pytest.raises(ValueError, match="no fundamental"):
+        harmonic_db(t, np.full(t.size, 1.2), f0, 2)
 
 
 def test_rejection_of_two_tones():

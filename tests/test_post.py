@@ -28,6 +28,19 @@ def test_transient_fallback_is_refused(tmp_path):
         post.check_operating_point(run_folder(tmp_path, "log_fallback.txt"))
 
 
+def test_fallback_in_code_search_names_the_code(tmp_path):
+    # code 9 converged after the fallback at code 11, so only 11 may be named
+    print("reading a log whose code search fell back to a transient at code 11")
+    with pytest.raises(SystemExit, match=r"at code 11 of the code search\)"):
+        post.check_operating_point(run_folder(tmp_path, "log_search_fallback.txt"))
+
+
+def test_refused_search_step_names_the_code(tmp_path):
+    print("reading a log whose code search refused code 11")
+    with pytest.raises(SystemExit, match="refused code 11,"):
+        post.check_operating_point(run_folder(tmp_path, "log_search_refused.txt"))
+
+
 def test_missing_log_is_refused(tmp_path):
     print("looking for run.log in an empty folder")
     with pytest.raises(SystemExit, match="missing"):

@@ -66,3 +66,30 @@ def test_codes_refuses_a_dead_bias(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match="dead or not monotonic"):
         post.main(["codes", "--design-gain-db", "2.79"])
+
+
+def test_typ_says_which_limits_a_figure_meets(tmp_path, capsys):
+    # THD between the binding and the stretch limit must meet one and miss the other
+    print("typ report of a run with THD at -38 dBc")
+    log = tmp_path / "typ.log"
+    log.write_text("thd tt: fpk=4.6e+06..5.2e+06, code=5, f0_mhz=4.82, q=1.40, gain_db=3.86, thd_db=-38.0, "
+                   "hd2_db=-38.2, hd3_db=-50.1\n")
+    report.typ(log)
+    out = capsys.readouterr().out
+    assert "meets thd (at most -36)" in out
+    assert "misses thd_stretch (at most -42)" in out
+    assert "meets centre (4.75 to 5.25)" in out
+    assert "meets q_low and q_high (1.1985 to 1.6215)" in out
+
+
+def test_typ_fails_on_a_missing_figure_or_row(tmp_path):
+    print("typ report of a run without HD3, and against limits without a thd row")
+    log = tmp_path / "typ.log"
+    log.write_text("thd tt: code=5, f0_mhz=4.82, q=1.40, gain_db=3.86, thd_db=-38.0, hd2_db=-38.2\n")
+    with pytest.raises(SystemExit, match="holds no hd3_db"):
+        report.typ(log)
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "centre"\nmin = 4.75\nmax = 5.25\n')
+    log.write_text("thd tt: code=5, f0_mhz=4.82, q=1.40, gain_db=3.86, thd_db=-38.0, hd2_db=-38.2, hd3_db=-50\n")
+    with pytest.raises(SystemExit, match="no row q_low, q_high, gain_typical, thd, thd_stretch"):
+        report.typ(log, limits)
