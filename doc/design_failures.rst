@@ -262,6 +262,7 @@ A .nodeset of 87 nodes outside the core, taken from the nominal solution at code
 lost sample 6. The sign-off keeps noopiter alone, with which samples 4 and 6 at tt are lost (CI run of commit
 255cd03), and the q mismatch rows stay in the pending list with the figures of the other eight samples. The codes and edge benches now end their sweep at the
 first code without a live bias, so a lost sample fails its run in minutes instead of running into the time-out.
+The next section gives the cause and the circuit fix.
 
 Operating point of the mismatch samples, cause found
 ----------------------------------------------------
@@ -290,24 +291,31 @@ that the codes and offset benches had lost.
 
 Fix, in ptat_bias only:
 
-1. The npn of the PTAT core hang from a node top, fed from vdd through one 10 kohm rppd. At 2 mS of gmin the
-   resistor limits the eleven units to about 0.25 mA together, and the drop at the operating point (0.07 V at
-   slow_cold) is common to every branch, so delta Vbe and IB keep their values (IB -0.03% at tt and -0.04% at
-   slow_cold code 15, and the cascode under g1 keeps 0.19 V of Vds at slow_cold). A 3 kohm resistor converged seeds
-   1 to 30 at code 0 as well and was not kept, because it limits the current three times less.
-2. A 150 fF cap_cmim ties top to vdd. With the resistor alone the startup and soa benches at slow_cold stopped
-   at 0.65 ms of their 1 ms ramp with "Timestep too small" in an npn13G2 of CFA1, on a plain copy of the startup
-   deck as well. With the capacitor, or with a 3 kohm resistor, or with none, the same deck finished. The
-   capacitor does not change any operating point, so every op run below stands for it too.
+1. The npn of the PTAT core hang from a node top, fed from vdd through one 6 kohm rppd. At 2 mS of gmin the
+   resistor limits the eleven units to about 0.4 mA together, and the drop at the operating point (40 to 60 mV)
+   is common to every branch, so delta Vbe and IB keep their values (IB within 0.04% at every corner).
+2. A 150 fF cap_cmim ties top to vdd for fast supply edges.
 3. The start-up pull-up devices are 4 um long instead of 10 um. They carry 70 to 790 nA once the core runs, and k
    stays at 0.7 to 6.9 mV at the three corners (code 15), so the start-up switch is still off and IB is unchanged
    in every digit printed.
 
-On the plain op decks with the first and third changes every case converged without a transient fallback: 60 tt mismatch runs
-(seeds 1 to 30, codes 0 and 15), 20 at slow_cold and 20 at fast_hot (seeds 1 to 10, codes 0 and 15), the 16
-codes at slow_cold and at fast_hot, and codes 0, 5 and 15 at the four temperature and supply ends of the drift
-row on each process corner (36 runs). Without the third change, slow_cold code 11 still failed on the same deck.
-The bench figures of the whole sign-off are in the README.
+The resistor's value was found by trial, because the 1 ms ramp turned out to be a second constraint. When IB
+arrives during the ramp (vdd near 1.92 V at slow_cold) both conveyors snap on within a microsecond, and ngspice
+sometimes stops there with "Timestep too small" in an npn13G2 of the core. Which values survive that does not
+follow the resistance in order. Each was run on a plain copy of the startup deck, outside CI:
+
+- 10 kohm: every op case below converged, but the startup and soa benches at slow_cold stopped at 0.65 ms. With
+  the capacitor they finished at slow_cold, but stopped at the crossing of slow transistors with fast passives
+  (sweeps/crossings.toml), with a capacitor of 1 pF as well.
+- 5 kohm with the capacitor stopped at that crossing too. 3 kohm, with or without the capacitor, finished there,
+  but lost the operating point at tt, 85 C, 3.0 V and code 0 in the last step, where gmin is removed.
+- 6 kohm with the capacitor finished both ramps and converged every op case below.
+
+On the plain op decks with the kept design every case converged without a transient fallback: 60 tt mismatch
+runs (seeds 1 to 30, codes 0 and 15), 20 at slow_cold and 20 at fast_hot (seeds 1 to 10, codes 0 and 15), the 16
+codes at slow_cold and at fast_hot, and codes 0, 5 and 15 at the four temperature and supply ends of the drift row on each process
+corner (36 runs). With 10 kohm and the 10 um pull-ups, slow_cold code 11 still failed on the same deck, and with
+the 4 um pull-ups it converged. The sign-off figures are in the README.
 
 No simulator option was changed. The NaN message of the first gmin step stays, because the extraction cannot
 carry the schematic's selft=0, and every run recovers from it.

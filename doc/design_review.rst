@@ -136,8 +136,8 @@ the run that covers it. Rows still open are listed in the pending file.
      - Every loop junction and the x and z sinks are quads of unit instances, drawn common-centroid. The bias
        mirrors stand on rppd, and the z and copy mirrors are enlarged to 2 and 8 um2 (degenerating them made Q
        follow the code). The PTAT pair as 8 against 64 units lost the operating point of mismatch samples and is
-       still open (Design failures, "PTAT pair in 16 and 64 units"). 30 samples at tt give sigma alpha 1.8%,
-       Rx 9.8% and IB 7.1% (Mismatch record).
+       still open (Design failures, "PTAT pair in 16 and 64 units"). 30 samples at tt give sigma alpha 2.6%,
+       Rx 7.7% and IB 7.1% (Mismatch record, commit a854c99).
      - q mismatch rows, offset_stretch, Mismatch record
    * - F4
      - 213 uVrms at fast_hot against 200.

@@ -11,14 +11,10 @@ Run
 
 ``make matching`` runs the tune bench (whole filter, AC response at code 5) and the match bench (one CC-CFA at
 code 5, small-signal Rx and alpha from x and z) over 30 mismatch samples at tt, on the extracted core, and then
-``python3 -m elltune.matching build/matching``. The figures below come from that run on commit 410f4b6, with three
-runs at a time, summarised by the script as committed beside this page. IB is read in the DAC output device that
-feeds the conveyor, and f0, Q and peak gain come from the tune bench's response at the same code.
-
-Sample 4 lost its operating point in the tune bench (gmin and source stepping ended in NaN, and the transient
-fallback failed), so the filter figures and the conveyor figures below are over the other 29 samples. The match
-bench converged for sample 4 as well. The loss is described in Design failures, section "Operating point of the
-mismatch samples on the extracted core".
+``python3 -m elltune.matching build/matching``. The figures below come from that run on commit a854c99,
+summarised by the script as committed beside this page. IB is read in the DAC output device that feeds the
+conveyor, and f0, Q and peak gain come from the tune bench's response at the same code. Every one of the 30
+samples kept its operating point in both benches.
 
 Figures
 -------
@@ -33,40 +29,40 @@ Figures
      - Highest
      - Budget (1 sigma)
    * - IB (uA)
-     - 1.418
-     - 7.14%
-     - 1.209
-     - 1.595
+     - 1.368
+     - 7.08%
+     - 1.144
+     - 1.658
      - 1.8% for the PTAT pair of 8 against 64 units
    * - Rx (kohm)
-     - 9.518
-     - 9.82%
-     - 8.085
-     - 11.74
+     - 9.714
+     - 7.70%
+     - 8.862
+     - 11.94
      - 5%
    * - alpha
-     - 1.505
-     - 1.82%
-     - 1.435
-     - 1.565
+     - 1.497
+     - 2.59%
+     - 1.437
+     - 1.584
      - 3.2%
    * - f0 (MHz)
-     - 4.959
-     - 7.11%
-     - 4.169
-     - 5.503
+     - 4.817
+     - 6.46%
+     - 4.02
+     - 5.63
      - about 4.5% as a result
    * - Q
-     - 1.418
-     - 4.97%
-     - 1.238
-     - 1.539
+     - 1.406
+     - 5.97%
+     - 1.251
+     - 1.574
      - about 5% as a result
    * - Peak gain (dB)
-     - 3.995
-     - 0.650 dB
-     - 2.195
-     - 5.275
+     - 3.863
+     - 0.748 dB
+     - 2.264
+     - 5.179
      -
 
 Reading the figures
@@ -78,7 +74,7 @@ plan gives the 8-against-64 PTAT pair. The core is still one unit against eight,
 spreads IB by about 5%. How the rest divides between the DAC and the conveyor's own IB mirror was not measured.
 f0 follows Rx, so it spreads by about as much.
 
-Q depends on the ratio of the two conveyors' Rx and on alpha, so a common IB error cancels in it. Its 29 samples
-stay between 1.238 and 1.539, inside the window of 1.1985 to 1.6215. The f0 mismatch rows at the ends of the
+Q depends on the ratio of the two conveyors' Rx and on alpha, so a common IB error cancels in it. Its 30 samples
+stay between 1.251 and 1.574, inside the window of 1.1985 to 1.6215. The f0 mismatch rows at the ends of the
 tuning window cannot be met with this IB spread, as Design failures, section "f0 under mismatch at the ends of the
 window", records.

@@ -6,10 +6,9 @@
 * Without it every npn hangs from vdd onto an emitter that only gmin holds while the operating point is
 * searched. Near 1.8 mS of gmin a unit then carried milliamps at a Vbe near 1.9 V, far outside its model, and
 * the gmin path turned back there. The drop is common to every branch, so it leaves delta Vbe alone.
-xtop vdd top vss rppd w=1u l=36u b=0 ; 10 kohm, 0.07 to 0.1 V at the four branches, limits the tops to 0.25 mA
-* The capacitor ties top to vdd for fast edges. Without it the 1 ms ramp at slow_cold stopped at 0.65 ms with a
-* timestep too small in CFA1.
-xcap_top top vdd cap_cmim w=10u l=10u ; 150 fF, a 1.5 ns time constant with the resistor
+xtop vdd top vss rppd w=1u l=22u b=0 ; 6 kohm, 40 to 60 mV at the four branches, limits the tops to 0.4 mA
+* The capacitor ties top to vdd for fast supply edges, which the 1 ms ramp at slow_cold needed with 10 kohm.
+xcap_top top vdd cap_cmim w=10u l=10u ; 150 fF
 
 * Build the delta Vbe core
 * Every npn13G2 is diode-connected from top and its Vce equals its Vbe at any supply. selft=0 because

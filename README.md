@@ -85,11 +85,14 @@ on fast_hot alone.
 
 ## Commands
 
-    make typ          # f0, Q, peak gain and THD of the whole filter at 27 C and 3.3 V
+    make typ          # f0, Q, peak gain, THD, HD2 and HD3 of the whole filter at 27 C and 3.3 V
     make test         # unit tests, then the whole sign-off (what CI runs)
 
-`make tune CODE=9` prints the frequency response at one DAC code (0 to 15) and `make corners` runs every corner and
-the mismatch samples. `make stability` finds the smallest z capacitance for which one CC-CFA wired as a follower is
+`make typ` runs the thd bench alone: it finds the code nearest 5 MHz by bisection, takes that code's AC response
+and one THD transient, and says beside each figure which limit of the specification it meets. `make tune CODE=9`
+prints the frequency response at one DAC code (0 to 15) and `make corners` runs every corner and the mismatch
+samples. `make lags` measures how late the copy of I1 and the two halves of z are at 5 MHz, on the schematic
+conveyor loaded with the extracted core's node capacitances (doc/distortion.rst). `make stability` finds the smallest z capacitance for which one CC-CFA wired as a follower is
 stable, at tt, slow_cold and fast_hot (doc/stability.rst). `make matching` records the spread of 30 mismatch
 samples at tt (doc/matching.rst). `make crossings` runs each block's shortest bench once at the crossings of the
 specification's ranges (doc/crossings.rst). These three are longer sweeps outside `make test`, and their
@@ -167,6 +170,7 @@ stack budget (doc/stack_budget.rst) shows how the loop fits 3.0 V at -20 C.
 - doc/crossings.rst: each block's shortest bench at the crossings of the specification's ranges.
 - doc/matching.rst: the spread of the conveyor and filter figures over 30 mismatch samples.
 - doc/noise.rst: the output noise and its largest sources.
+- doc/distortion.rst: HD2 and HD3 at each corner, and the lags of the I1 copy and the z halves behind them.
 
 ## Bench CPU time
 
