@@ -39,7 +39,7 @@ corners: layout
 # Shortest bench of each block at the crossings of the specification's ranges, outside make test
 crossings: layout
 	@mkdir -p build
-	signoff run sweeps/crossings.toml -j 2 | tee build/crossings.log
+	signoff run sweeps/crossings.toml -j 4 | tee build/crossings.log
 
 # Spread of IB, Rx, alpha, f0, Q and peak gain over 30 mismatch samples at tt
 matching: layout

@@ -61,7 +61,7 @@ Running
 -------
 
 You start the run with ``make crossings``. It draws the CC-CFA core, then runs ``signoff run sweeps/crossings.toml
--j 2`` and copies its output to ``build/crossings.log``. The configuration has its own corners and does not include
+-j 4`` and copies its output to ``build/crossings.log``. The configuration has its own corners and does not include
 the locked limits. Its rows repeat the limits of the specification and the project rows of the sign-off with the
 same numbers, and only offset_systematic (below) holds a different figure. The figures of each corner are in ``build/signoff/crossings/spec/values.csv``.
 
@@ -100,9 +100,9 @@ specification's.
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on commit a326acb, on the extracted core (all six
-corners, 36 bench runs, 80 minutes of wall time with two ngspice runs at a time). A value marked "missed" is
-outside its limit.
+The figures below come from one run of ``signoff run sweeps/crossings.toml -j 4`` on commit 5f6a395, on the
+extracted core (all six corners, 36 bench runs, about 17 minutes of wall time). "--" marks a row that holds
+at tt only, or a run that gave no figure.
 
 .. list-table::
    :header-rows: 1
@@ -117,132 +117,124 @@ outside its limit.
      - fast_hot_slow_passives_low_supply
    * - rx_code0 (%)
      - -15 to 15
-     - 3.14
-     - 2.84
-     - 3.56
-     - 2.88
-     - 3.53
-     - 3.54
+     - 3.17
+     - 2.87
+     - 3.60
+     - 2.91
+     - 3.57
+     - 3.58
    * - rx_code15 (%)
      - -15 to 15
-     - 3.70
-     - 4.77
-     - 3.96
      - 3.74
-     - 4.10
-     - 4.11
+     - 4.80
+     - 4.00
+     - 3.77
+     - 4.14
+     - 4.15
    * - f0_lowest, code 0 (MHz)
      - at most 3.5
-     - 2.810
-     - 2.323
-     - 3.441
-     - 3.441
+     - 2.809
+     - 2.322
+     - 3.437
+     - 3.439
      - 2.324
-     - 2.323
+     - 2.320
    * - f0_highest, code 15 (MHz)
-     - at least 7.0
-     - 8.520
-     - 7.087
-     - 10.313
-     - 10.340
-     - 7.073
-     - 7.071
+     - at least 7
+     - 8.517
+     - 7.084
+     - 10.300
+     - 10.334
+     - 7.072
+     - 7.061
    * - code_step (%)
      - at most 15
-     - 14.58
-     - 14.65
+     - 14.59
+     - 14.66
      - 14.52
      - 14.55
      - 14.60
      - 14.62
    * - q_low, least Q
      - at least 1.1985
-     - 1.376
-     - 1.361
-     - 1.408
-     - 1.437
-     - 1.335
-     - 1.336
+     - 1.378
+     - 1.363
+     - 1.413
+     - 1.440
+     - 1.338
+     - 1.341
    * - q_high, greatest Q
      - at most 1.6215
-     - 1.400
-     - 1.382
-     - 1.433
-     - 1.473
-     - 1.353
-     - 1.352
-   * - Nominal code
-     -
-     - 5
-     - 8
-     - 3
-     - 3
-     - 8
-     - 8
+     - 1.403
+     - 1.384
+     - 1.436
+     - 1.476
+     - 1.355
+     - 1.355
    * - centre, f0 at the nominal code (MHz)
-     - 4.75 to 5.25, tt only
-     - 4.822
-     - 4.967
-     - 4.925
-     - 4.928
-     - 4.956
-     - 4.957
+     - 4.75 to 5.25
+     - 4.821
+     - --
+     - --
+     - --
+     - --
+     - --
    * - gain_typical (dB)
-     - 0 to 6, tt only
-     - 3.85
-     -
-     -
-     -
-     -
-     -
+     - 0 to 6
+     - 3.86
+     - --
+     - --
+     - --
+     - --
+     - --
    * - gain_design (dB)
-     - -0.1 to 0.1, tt only
-     - -0.005
-     -
-     -
-     -
-     -
-     -
+     - -0.1 to 0.1
+     - 0.008
+     - --
+     - --
+     - --
+     - --
+     - --
    * - gain_spread (dB)
      - -0.9 to 0.9
-     - -0.005
-     - -0.291
-     - 0.280
-     - 0.529
-     - -0.474
-     - -0.475
+     - 0.01
+     - -0.28
+     - 0.31
+     - 0.55
+     - -0.45
+     - -0.46
    * - vcm_isolation (%)
      - at most 1
-     - 0.807
-     - 0.866
-     - 0.745
-     - 0.992
-     - 0.649
-     - 0.652
+     - 0.811
+     - 0.869
+     - 0.750
+     - 0.997
+     - 0.655
+     - 0.657
    * - startup_fast (us)
      - at most 50
      - 16.0
      - 24.1
-     - 24.2
-     - 20.7
+     - 24.0
+     - 20.6
      - 15.8
-     - 26.8
+     - 26.7
    * - offset_systematic (mV, stretch)
      - -15 to 15
-     - 0.49
-     - 0.89
-     - -0.21
-     - 0.97
-     - -0.18
-     - -0.34
+     - 0.43
+     - 0.86
+     - -0.24
+     - 0.93
+     - -0.24
+     - -0.37
    * - startup_bias (uA)
      - at least 0.1
      - 2.572
-     - 1.967
-     - 3.402
-     - 2.403
-     - 2.791
-     - 2.785
+     - 1.966
+     - 3.401
+     - 2.402
+     - 2.790
+     - 2.784
    * - startup_settling (us)
      - at most 50
      - 0
@@ -253,74 +245,51 @@ outside its limit.
      - 0
    * - startup_bias_level (%)
      - -5 to 5
-     - 0.000
+     - -0.000
      - -0.019
      - 0.000
-     - -0.031
+     - -0.029
      - 0.000
-     - 0.000
+     - -0.000
    * - startup_output (mV)
      - at most 10
-     - 1.07
-     - 1.35
-     - 0.54
-     - 1.64
-     - 0.33
-     - 0.18
+     - 1.02
+     - 1.32
+     - 0.50
+     - 1.60
+     - 0.27
+     - 0.15
    * - npn_vce (V)
      - at most 1.5
-     - 1.419
-     - 1.513 missed
-     - 1.486
-     - 1.511 missed
-     - 1.474
-     - 1.454
+     - 1.344
+     - 1.461
+     - 1.401
+     - --
+     - 1.384
+     - 1.366
 
-The centre figures of the other corners are printed for reference only, because the centre row holds at tt. Every
-row is met at every crossing except npn_vce at the two cold corners. The run ends with ``SIGNOFF FAIL``, for two
-reasons. The configuration is of kind analog, which requires every simulated block to be drawn, so each row of a
-whole-filter bench fails with "ptat_bias, tune_dac, vcm_ref has no layout yet". signoff then judges the same
-figures with those three blocks on their schematics and reports them as met or missed there, and those are the
-figures above. The second reason is the npn_vce miss.
+Every figure meets its limit. The soa bench gave no figure at slow_cold_fast_passives: its 1 ms ramp stopped at
+0.64 ms with "Timestep too small" in an npn13G2 of CFA2, where IB arrives and the conveyors snap on. The startup
+bench, whose ramp is the same, finished at that corner. Design failures, "Operating point of the mismatch samples,
+cause found", gives how this event depends on the PTAT feed resistor without following its value in order. The
+case stands in the pending list. Every operating point converged without a transient fallback.
+
+The run ends with ``SIGNOFF FAIL`` because the configuration is of kind analog, which requires every simulated
+block to be drawn, so each row of a whole-filter bench fails with "ptat_bias, tune_dac, vcm_ref has no layout
+yet". signoff then judges the same figures with those three blocks on their schematics, and those are the figures
+above.
 
 The tuning range follows the passives, not the transistors. Corners with the same rppd and cap_cmim corner give f0
 at codes 0 and 15 within 0.3% of each other, whatever the MOS and npn13G2 corner, the supply and the temperature.
 This is the intended effect of the PTAT bias, which makes Rx follow a resistor ratio.
 
-Misses
-------
+Three figures lie close to their limits. f0 at code 0 is 3.44 MHz against 3.5 MHz at both corners with fast
+passives. f0 at code 15 is 7.06 to 7.08 MHz against 7.0 MHz at the three corners with slow passives. vcm_isolation
+is 0.997% against 1% at slow_cold_fast_passives.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Corner
-     - Figure
-     - What was seen
-   * - npn_vce
-     - slow_cold
-     - 1.513 V
-     - The largest collector-emitter voltage is on Q1 of CFA1 (xq11, collector kc, emitter on x), during the 1 us
-       supply ramp. The 1 ms ramp stays below that value.
-   * - npn_vce
-     - slow_cold_fast_passives
-     - 1.511 V
-     - The same device during the same 1 us ramp, so the passives hardly change the figure.
-
-slow_cold is a locked corner, and the soa bench is run there in the sign-off too, so its npn_vce row meets the
-same figure on the extracted core. The CI run of commit d496710, on the schematic core, gave 1.42 V at slow_cold.
-The bench prints only the peak, so how long Q1 stays above 1.5 V was not measured. No circuit was changed for this
-run.
-
-Both misses came from kc standing high while IB was still off (Design failures, "Collector-emitter voltage before
-the bias arrives"). With the vk1 PTAT drop shortened, the soa bench gives 1.461 V at slow_cold
-(``signoff sim signoff/elltune.toml soa --corner slow_cold``) and 1.460 V at slow_cold_fast_passives
-(``signoff sim sweeps/crossings.toml soa --corner slow_cold_fast_passives``), both on commit ad78795. The other
-benches were not run again at the crossings.
-
-Three figures lie close to their limits. f0 at code 0 is 3.441 MHz against 3.5 MHz at both corners with fast
-passives. f0 at code 15 is 7.071 to 7.087 MHz against 7.0 MHz at the three corners with slow passives. vcm_isolation
-is 0.992% against 1% at slow_cold_fast_passives.
+An earlier run (commit a326acb) missed npn_vce at slow_cold (1.513 V) and slow_cold_fast_passives (1.511 V) on Q1
+of CFA1 during the 1 us ramp, while IB was still off. The vk1 PTAT drop was shortened for it (Design failures,
+"Collector-emitter voltage before the bias arrives").
 
 What was not run
 ----------------

@@ -309,7 +309,10 @@ follow the resistance in order. Each was run on a plain copy of the startup deck
   (sweeps/crossings.toml), with a capacitor of 1 pF as well.
 - 5 kohm with the capacitor stopped at that crossing too. 3 kohm, with or without the capacitor, finished there,
   but lost the operating point at tt, 85 C, 3.0 V and code 0 in the last step, where gmin is removed.
-- 6 kohm with the capacitor finished both ramps and converged every op case below.
+- 6 kohm with the capacitor finished the startup and soa ramps at the three locked corners and the startup ramp
+  at every crossing, and converged every op case below. The soa ramp at the crossing of slow transistors with fast
+  passives still stopped at 0.64 ms (Crossings of the specification's ranges), and that case stands in the pending
+  list.
 
 On the plain op decks with the kept design every case converged without a transient fallback: 60 tt mismatch
 runs (seeds 1 to 30, codes 0 and 15), 20 at slow_cold and 20 at fast_hot (seeds 1 to 10, codes 0 and 15), the 16
