@@ -100,7 +100,7 @@ specification's.
 Results
 -------
 
-The figures below come from one run of ``signoff run sweeps/crossings.toml -j 4`` on commit 5f6a395, on the
+The figures below come from one run of ``signoff run sweeps/crossings.toml -j 4`` on commit b7375c0, on the
 extracted core (all six corners, 36 bench runs, about 17 minutes of wall time). "--" marks a row that holds
 at tt only, or a run that gave no figure.
 

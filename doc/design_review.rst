@@ -137,7 +137,7 @@ the run that covers it. Rows still open are listed in the pending file.
        mirrors stand on rppd, and the z and copy mirrors are enlarged to 2 and 8 um2 (degenerating them made Q
        follow the code). The PTAT pair as 8 against 64 units lost the operating point of mismatch samples and is
        still open (Design failures, "PTAT pair in 16 and 64 units"). 30 samples at tt give sigma alpha 2.6%,
-       Rx 7.7% and IB 7.1% (Mismatch record, commit a854c99).
+       Rx 7.7% and IB 7.1% (Mismatch record, commit b7375c0).
      - q mismatch rows, offset_stretch, Mismatch record
    * - F4
      - 213 uVrms at fast_hot against 200.

@@ -11,7 +11,7 @@ Run
 
 ``make matching`` runs the tune bench (whole filter, AC response at code 5) and the match bench (one CC-CFA at
 code 5, small-signal Rx and alpha from x and z) over 30 mismatch samples at tt, on the extracted core, and then
-``python3 -m elltune.matching build/matching``. The figures below come from that run on commit a854c99,
+``python3 -m elltune.matching build/matching``. The figures below come from that run on commit b7375c0,
 summarised by the script as committed beside this page. IB is read in the DAC output device that feeds the
 conveyor, and f0, Q and peak gain come from the tune bench's response at the same code. Every one of the 30
 samples kept its operating point in both benches.
@@ -29,15 +29,15 @@ Figures
      - Highest
      - Budget (1 sigma)
    * - IB (uA)
-     - 1.368
+     - 1.369
      - 7.08%
      - 1.144
-     - 1.658
+     - 1.659
      - 1.8% for the PTAT pair of 8 against 64 units
    * - Rx (kohm)
-     - 9.714
+     - 9.713
      - 7.70%
-     - 8.862
+     - 8.861
      - 11.94
      - 5%
    * - alpha
@@ -47,10 +47,10 @@ Figures
      - 1.584
      - 3.2%
    * - f0 (MHz)
-     - 4.817
+     - 4.818
      - 6.46%
-     - 4.02
-     - 5.63
+     - 4.021
+     - 5.631
      - about 4.5% as a result
    * - Q
      - 1.406
@@ -61,7 +61,7 @@ Figures
    * - Peak gain (dB)
      - 3.863
      - 0.748 dB
-     - 2.264
+     - 2.265
      - 5.179
      -
 
