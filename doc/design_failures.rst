@@ -323,6 +323,17 @@ the 4 um pull-ups it converged. The sign-off figures are in the README.
 No simulator option was changed. The NaN message of the first gmin step stays, because the extraction cannot
 carry the schematic's selft=0, and every run recovers from it.
 
+The whole sign-off of the kept design (CI-style run of commit d5cdaeb on a clean clone) still lost one sample:
+sample 2 at tt, code 9, in the codes bench, while the op decks above had checked the mismatch samples at codes 0
+and 15 only. Its trace shows a third place. Dynamic gmin stepping reaches 1e-12 S with every step converged, and
+the last step, which removes gmin, meets a singular matrix at the inner emitter and base nodes of the core's
+dummy npn13G2 (X114, X143 and X144 of the extraction, every pin on vss). With self-heating off on the 34 dummies
+alone, a diagnostic copy that keeps every mismatch draw, the same case converges with the same IB. A likely
+reason, not shown, is that a dummy with every pin on vss carries no current, so its inner nodes are held only by
+its junctions at zero bias. The mend most likely belongs in the layout, with dummies that do not extract as
+self-heating devices at zero bias, and was not made here, so the q mismatch rows stay in the pending list with the
+figures of the other nine samples.
+
 The PTAT pair as 8 against 64 units was tried twice more on top of these changes, on the plain op decks:
 
 4. The same topology (Q1 and its two copies 8 units each, Q2 64 units, all hanging from top), with the first
