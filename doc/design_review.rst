@@ -251,7 +251,7 @@ K1 to K4. Rows still open are listed in the pending file.
      - Fix
      - Covered by
    * - H1
-     - THD is second order: HD2 -33.4, -31.9 and -34.5 dBc against HD3 -47.9, -45.4 and -50.1 dBc at tt,
+     - THD is second order: HD2 -33.4, -31.9 and -34.5 dBc against HD3 -48.0, -45.4 and -50.0 dBc at tt,
        slow_cold and fast_hot, because the copy of I1 that Qy1 and Q3 carry is late.
      - fails the THD row at every corner
      - Open. The lags are measured: the copy is 17.5 degrees late at tt (11.3 of them in the nMOS copy mirror) and

@@ -12,8 +12,7 @@ Harmonics
 ---------
 
 The thd bench (20 mVpp at 5 MHz, 1 kohm source, 2 pF and 10 kohm load, extracted core) prints HD2 and HD3 beside
-THD. The figures below come from ``signoff sim signoff/elltune.toml thd`` at the three corners on the working copy
-of the commit that added HD2 and HD3.
+THD. The figures below come from the CI-style run of commit c6b1777 (``bash .ci/run`` on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -25,19 +24,19 @@ of the commit that added HD2 and HD3.
      - HD3 (dBc)
    * - tt
      - 5
-     - -33.26
-     - -33.41
-     - -47.87
+     - -33.28
+     - -33.43
+     - -47.96
    * - slow_cold
      - 8
-     - -31.70
-     - -31.89
-     - -45.42
+     - -31.69
+     - -31.88
+     - -45.37
    * - fast_hot
      - 3
-     - -34.42
-     - -34.54
-     - -50.09
+     - -34.41
+     - -34.53
+     - -50.02
 
 HD3 is 14 dB under HD2 at every corner, so the x law is not the limit. The specification's limit is -36 dBc.
 
@@ -56,7 +55,7 @@ Run it with ``make lags``. The target extracts the core, writes the probe copy a
 benches/make_lag.py, and runs the bench at code 5 at the three corners and at code 8 (the nominal code) at
 slow_cold. The copies are given against I1 (ideal 1 at 0 degrees), the halves of z as their share of the current
 leaving z against the current leaving x (ideal 0.75 at 0 degrees). A negative phase is a lag. The figures come
-from that target on the working copy of the commit that added it.
+from that target on commit c6b1777.
 
 .. list-table::
    :header-rows: 1

@@ -30,44 +30,46 @@ npn13G2, sg13_hv MOS, rppd and cap_cmim.
 
 ## Results
 
-Figures from the whole sign-off in CI (`bash .ci/run` on a clean clone of commit 255cd03). Both conveyors are the
+Figures from the whole sign-off in a CI-style run (`bash .ci/run` with an empty HOME on a clean clone of commit
+c6b1777). Both conveyors are the
 extracted CC-CFA core (layout/cccfa.py, capacitance extracted by signoff); ptat_bias, tune_dac, vcm_ref, C1 and C2
 are simulated from their schematic netlists with estimated wire loads. signoff prints these as "on the schematic"
 because those three blocks have no layout. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| centre, f0 at the nominal code | 4.75 to 5.25 MHz | 4.822 (code 5) | | | met |
+| centre, f0 at the nominal code | 4.75 to 5.25 MHz | 4.821 (code 5) | | | met |
 | gain_typical, peak gain | 0 to 6 dB | 3.86 | | | met |
 | gain_design (design gain 3.85 dB) | within 0.1 dB | +0.008 | | | met |
 | gain_spread | within 0.9 dB | +0.008 | -0.28 | +0.32 | met |
 | f0_lowest (code 0) | at most 3.5 MHz | 2.81 | 2.32 | 3.44 | met |
-| f0_highest (code 15) | at least 7 MHz | 8.52 | 7.09 | 10.32 | met |
-| code_step | at most 15% | 14.58 | 14.65 | 14.49 | met |
+| f0_highest (code 15) | at least 7 MHz | 8.52 | 7.08 | 10.32 | met |
+| code_step | at most 15% | 14.59 | 14.66 | 14.50 | met |
 | q_low, q_high | 1.1985 to 1.6215 | 1.378 to 1.403 | 1.363 to 1.384 | 1.406 to 1.434 | met |
-| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | samples 4 and 6 lost their operating point, the other eight 1.260 to 1.542 | | | pending |
-| f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.37 to +0.63 | -1.53 to +0.81 | -1.36 to +0.54 | met |
+| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | sample 2 lost its operating point at code 9, the other nine 1.281 to 1.570 | | | pending |
+| f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.38 to +0.64 | -1.53 to +0.81 | -1.36 to +0.54 | met |
 | thd, 20 mVpp at 5 MHz | at most -36 dBc | -33.3 | -31.7 | -34.4 | pending |
 | thd_stretch | at most -42 dBc | -33.3 | -31.7 | -34.4 | stretch, missed |
-| noise, 0.5 to 10 MHz | at most 200 uVrms | 162.8 | 139.5 | 190.8 | met |
+| HD2 and HD3 (printed, no own row) | | -33.4 and -48.0 | -31.9 and -45.4 | -34.5 and -50.0 | |
+| noise, 0.5 to 10 MHz | at most 200 uVrms | 162.8 | 139.5 | 190.9 | met |
 | supply_current, code 15 | at most 0.5 mA | 0.295 | | | met |
 | selectivity | at least 12 dB | 14.3 | 14.5 | 14.7 | met |
 | step_settling | at most 2% | 0.08 | 0.07 | 0.09 | met |
 | cfa_overshoot | at most 15% | 0.00 | 0.00 | 0.00 | met |
 | startup_bias (after 1 ms ramp) | at least 0.1 uA | 2.57 | 1.97 | 3.41 | met |
 | startup_settling | at most 50 us | 0 | 0 | 0 | met |
-| startup_fast (project, after a 1 us ramp) | at most 50 us | 16.0 | 24.1 | 13.2 | met |
+| startup_fast (project, after a 1 us ramp) | at most 50 us | 16.0 | 24.1 | 12.9 | met |
 | startup_bias_level (project) | within 5% of the operating point | 0.00 | -0.02 | 0.00 | met |
-| startup_output (project) | at most 10 mV | 1.02 | 1.32 | 0.65 | met |
-| vcm_isolation (project) | at most 1% | 0.81 | 0.87 | 0.74 | met |
+| startup_output (project) | at most 10 mV | 1.02 | 1.32 | 0.66 | met |
+| vcm_isolation (project) | at most 1% | 0.81 | 0.87 | 0.75 | met |
 | npn_vce (project) | at most 1.5 V | 1.344 | 1.461 | 1.393 | met |
-| offset_stretch (30 samples) | mean and 3 sigma within 15 mV | samples 4, 6 and 23 lost their operating point | | | stretch, not measured |
-| f0_lowest_mismatch (project, 10 samples) | at most 3.5 MHz | | | 3.43 to 3.83, 4 outside | pending, out of reach |
-| f0_highest_mismatch (project, 10 samples) | at least 7 MHz | | 6.97 to 7.85, 1 outside | | pending, out of reach |
+| offset_stretch (30 samples) | mean and 3 sigma within 15 mV | -15.6 to +15.2 mV (mean and 3 sigma, all 30 samples) | | | stretch, missed |
+| f0_lowest_mismatch (project, 10 samples) | at most 3.5 MHz | | | 3.07 to 3.70, 9 outside | pending, out of reach |
+| f0_highest_mismatch (project, 10 samples) | at least 7 MHz | | 6.30 to 7.67, 1 outside | | pending, out of reach |
 | model_f0 | within 3% | | | | not built |
 
 The core alone (`signoff run signoff/cccfa.toml`, same CI run) passes drc, lvs and pex, and its x-terminal law
-holds within 2.8 to 4.8% of VT/2IB at codes 0 and 15 at every corner. doc/matching.rst gives the spread of 30
+holds within 2.9 to 4.8% of VT/2IB at codes 0 and 15 at every corner. doc/matching.rst gives the spread of 30
 mismatch samples, doc/crossings.rst the crossings of the specification's ranges, and doc/stability.rst the smallest
 stable z capacitance of the follower (1.41 to 1.54 pF).
 
@@ -174,28 +176,27 @@ stack budget (doc/stack_budget.rst) shows how the loop fits 3.0 V at -20 C.
 
 ## Bench CPU time
 
-Time of each bench run in the CI run of commit 255cd03, from the times its deck and log were written. Up to eight
-single-threaded ngspice runs shared the 8 cores, so each figure is close to that run's CPU time. Every whole-filter
-bench simulates the extracted core. The whole CI run took 24.9 minutes of wall time, of which the spec check took
-19.8 and the two planted faults 4.6. It ended SIGNOFF OPEN with 22 of 28 spec items met, both faults caught, and
-153 unit tests passed. A codes run whose mismatch sample loses its operating point takes longest (464 s), because
-ngspice tries every fallback before the run is void.
+Time of each bench run in the CI-style run of commit c6b1777, from the times its deck and log were written. Up
+to eight single-threaded ngspice runs shared the 8 cores, so each figure is close to that run's CPU time. Every
+whole-filter bench simulates the extracted core. The whole run took 17.7 minutes of wall time, of which the spec
+check took 14.4 and the two planted faults 2.9. It ended SIGNOFF OPEN, with every failing item in the pending list,
+both faults caught, and 158 unit tests passed. `make typ` took 3 min 26 s on one core on a fresh clone.
 
 | Bench | Median seconds a run | Runs in CI |
 |---|---|---|
-| codes | 260 | 3 corners and 10 mismatch samples |
-| drift | 45 | 12 |
-| thd | 216 | 3 |
-| tran | 187 | 3 |
-| step | 126 | 3 |
-| cfa_step | 57 | 3 |
-| noise | 50 | 3 |
-| supply | 35 | 1 |
-| offset | 9 | 30 |
-| startup | 75 | 3, and 3 more for the planted start-up fault |
-| soa | 166 | 3 |
-| startup_fast | 90 | 3 |
-| edge | 28 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
+| codes | 184 | 3 corners and 10 mismatch samples |
+| drift | 33 | 12 |
+| thd | 184 | 3 |
+| tran | 156 | 3 |
+| step | 107 | 3 |
+| cfa_step | 42 | 3 |
+| noise | 37 | 3 |
+| supply | 25 | 1 |
+| offset | 6 | 30 |
+| startup | 60 | 3, and 3 more for the planted start-up fault |
+| soa | 132 | 3 |
+| startup_fast | 87 | 3 |
+| edge | 25 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
 
 The transient benches start from the operating point, with their tones and steps near t = 0, and force 2 ns steps
 only in the window that they measure. The 1 ms supply ramps of startup and soa take 500 ns steps, under 2 mV of
