@@ -180,7 +180,8 @@ Time of each bench run in the CI-style run of commit c6b1777, from the times its
 to eight single-threaded ngspice runs shared the 8 cores, so each figure is close to that run's CPU time. Every
 whole-filter bench simulates the extracted core. The whole run took 17.7 minutes of wall time, of which the spec
 check took 14.4 and the two planted faults 2.9. It ended SIGNOFF OPEN, with every failing item in the pending list,
-both faults caught, and 158 unit tests passed. `make typ` took 3 min 26 s on one core on a fresh clone.
+both faults caught, and 158 unit tests passed. `make typ` took 2 min 55 s on a fresh clone of commit c3f2ccf, with
+one ngspice run on one core.
 
 | Bench | Median seconds a run | Runs in CI |
 |---|---|---|
