@@ -3,16 +3,8 @@
 Vdd vdd 0 dc {vdd}
 
 * Code pins
-* The pins are static CMOS levels, so each follows vdd.
 .param code=5
-.param bit0={code-2*floor(code/2)}
-.param bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)}
-.param bit3={floor(code/8)}
-Ed0 d0 0 vdd 0 {bit0}
-Ed1 d1 0 vdd 0 {bit1}
-Ed2 d2 0 vdd 0 {bit2}
-Ed3 d3 0 vdd 0 {bit3}
+.include benches/code_pins.inc
 
 * Bias from the real blocks
 * The conveyor stands in for CFA2, so it takes ib2 and ia2, and the CFA1 outputs sink from vdd.

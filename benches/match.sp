@@ -1,14 +1,7 @@
 * One CC-CFA at the nominal code, small-signal Rx and alpha
 Vdd vdd 0 dc {vdd}
 .param code=5
-.param bit0={code-2*floor(code/2)}
-.param bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)}
-.param bit3={floor(code/8)}
-Ed0 d0 0 vdd 0 {bit0}
-Ed1 d1 0 vdd 0 {bit1}
-Ed2 d2 0 vdd 0 {bit2}
-Ed3 d3 0 vdd 0 {bit3}
+.include benches/code_pins.inc
 
 * Bias blocks as in the filter
 XBIAS vdd 0 iref ia1 ia2 ivcm ptat_bias
