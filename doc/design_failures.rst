@@ -331,8 +331,7 @@ dummy npn13G2 (X114, X143 and X144 of the extraction, every pin on vss). With se
 alone, a diagnostic copy that keeps every mismatch draw, the same case converges with the same IB. A likely
 reason, not shown, is that a dummy with every pin on vss carries no current, so its inner nodes are held only by
 its junctions at zero bias. The mend most likely belongs in the layout, with dummies that do not extract as
-self-heating devices at zero bias, and was not made here, so the q mismatch rows stay in the pending list with the
-figures of the other nine samples.
+self-heating devices at zero bias. The section "Shorted dummies under self-heating" tries it.
 
 The PTAT pair as 8 against 64 units was tried twice more on top of these changes, on the plain op decks:
 
@@ -389,3 +388,30 @@ instead of rising to the r6 track. It extracts at 53.8 fF, converges at every co
 q_max 1.548, 1.596 and 1.676 at slow_cold, tt and fast_hot (codes bench, patched commit aa2f4f1). Reverting the
 shorter vk1 drop was not an option, because it would make the design weaker so that the fault gets caught.
 
+
+Shorted dummies under self-heating
+----------------------------------
+
+Sample 2 of the codes bench at tt, code 9, was lost at the inner nodes of the dummy npn13G2 that ring the core's
+npn array (previous sections). Two ties of the dummies were tried on the plain op decks and in the codes bench,
+outside CI, on the working tree of commit 5775a2c:
+
+1. Collector on vdd, base and emitter on vss. The lost case converged with the same IB, and so did 160 op runs at
+   tt (codes 0 to 15, seeds 1 to 10) and the 96 runs of the earlier set (tt seeds 1 to 30 and fast_hot seeds 1 to
+   10 at codes 0 and 15, the 16 fast_hot codes). It was not drawn, because each dummy would then hold 3.0 to 3.6 V
+   from collector to emitter, far over the 1.5 V of the npn_vce row.
+2. Every pin on vdd, joined on Metal1 and brought to vdd on the row bands and on two Metal2 straps along the side
+   columns. DRC and LVS passed. Sample 2 converged, but the codes bench at tt with 10 samples then lost sample 10
+   at code 0, with the same NaN message in the first gmin step and a singular matrix at the inner nodes of dummies
+   X135 and X117. The drawing was taken back.
+
+The weakness is therefore the dummy itself and not its tie. Its four pins share one net, so its inner nodes carry no
+current, and the kit's self-heating node of every such device starts from the junction guess of the first gmin
+step. Which sample meets it moves with any change of the matrix. The schematic sets selft=0 on every npn13G2, which
+an extraction cannot carry, and LVS drops the dummies as shorted devices.
+
+The sign-off's extraction therefore keeps the q mismatch rows pending, with a reason that starts with 'tool:', and
+`make quiet-dummies` stands in for them in `make test`. It takes the same extraction with selft=0 on the 34 shorted
+dummies alone and runs the codes bench at tt with the same 10 samples. On that working tree every sample kept its
+operating point without a transient fallback, and Q over the 16 codes spans 1.281 to 1.570 (sample 2, 1.340 to
+1.371). The other nine samples give the same Q as in the sign-off's own run.

@@ -98,7 +98,11 @@ conveyor loaded with the extracted core's node capacitances (doc/distortion.rst)
 stable, at tt, slow_cold and fast_hot (doc/stability.rst). `make matching` records the spread of 30 mismatch
 samples at tt (doc/matching.rst). `make crossings` runs each block's shortest bench once at the crossings of the
 specification's ranges (doc/crossings.rst). These three are longer sweeps outside `make test`, and their
-configuration for the crossings lies in sweeps/ so that CI does not run it. `make model` and `make datasheet` are
+configuration for the crossings lies in sweeps/ so that CI does not run it as a sign-off. `make quiet-dummies`,
+which `make test` runs after the sign-off, runs the codes bench over the 10 mismatch samples at tt on the extracted
+core with self-heating off on its 34 shorted dummy npn13G2 (sweeps/quiet_dummies.toml), and fails if a row is
+missed. It stands in for the q mismatch rows, whose one lost sample comes from those dummies (Design failures,
+"Shorted dummies under self-heating"). `make model` and `make datasheet` are
 not built yet and say so.
 
 `make layout` draws the CC-CFA core into build/gds/cccfa.gds. `make rules` then measures two groups of the kit's
