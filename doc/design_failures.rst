@@ -219,6 +219,20 @@ give about -45 dBc at the 2 uA peak x current. Doubling IB with C1 and C2 would 
 within the supply budget (0.295 of 0.5 mA), but it needs the DAC output and every degeneration resistor of the
 core rescaled and the core redrawn. The row stays in the pending list with the figure of the kept design.
 
+4. The nMOS copy mirror with its gates driven from a follower, so that nid carries drains only (schematic core,
+   working copies of commit c66e6ac, code searched by the thd bench). The follower is an sg13_hv_nmos from vdd, 4 um
+   by 0.5 um, on one nad unit with its 5 kohm rppd. The lag bench gave an nMOS copy lag of 3.3 degrees against 11.3
+   at tt (3.9 against 12.4 at slow_cold), and the z halves 8.2 degrees apart against 16.2. The thd bench gave -39.0
+   dBc at tt (HD2 -39.3, HD3 -50.3) against -35.4, and -36.4 dBc at slow_cold (HD2 -36.7), with Q at 1.33, below the
+   1.41 that C1 and C2 would be trimmed to. A cap_cmim from zo to vdd, which lags the source half to balance the
+   sink half, brought the halves to 0.5, 2.0 and 0.6 degrees apart at tt, slow_cold and fast_hot at 273 fF, but THD
+   grew worse: -37.4, -34.7 and -39.6 dBc (-38.5 and -35.7 dBc at tt and slow_cold with 135 fF). The extracted core
+   has so far read about 2 dB worse than the schematic, so the follower alone would leave slow_cold near -34.5 dBc
+   against the -38 that two decibels of margin ask for. It was not drawn. The z halves in step are therefore not the
+   whole of HD2: the cap added excess phase that raised Q from 1.33 to 1.64 at tt (peak gain 3.35 to 4.93 dB), and
+   the rest of the second order most likely comes from the sink half's own nonlinear poles at m and t, which these
+   runs do not separate.
+
 Operating point of the mismatch samples on the extracted core
 -------------------------------------------------------------
 
