@@ -429,3 +429,25 @@ The sign-off's extraction therefore keeps the q mismatch rows pending, with a re
 dummies alone and runs the codes bench at tt with the same 10 samples. On that working tree every sample kept its
 operating point without a transient fallback, and Q over the 16 codes spans 1.281 to 1.570 (sample 2, 1.340 to
 1.371). The other nine samples give the same Q as in the sign-off's own run.
+
+Model against the transistors
+-----------------------------
+
+The first form of the Verilog-A model took Rx as VT/2IB, one fixed tau_p for the z mirror and no copy lag (model
+bench, working tree of commit 14f4ed8, with tau_p fitted at the nominal code). The model's Q was 10.8% low at tt,
+12.4% low at slow_cold and 15.8% high at fast_hot, and its f0 3.0% low at fast_hot, code 15. The transistors' alpha
+lag falls from about 7 ns at code 0 to 3 ns at code 15, so one fixed lag gave the model a Q that ran from 1.24 to
+1.51 over the codes against a flat 1.38 to 1.39.
+
+Fix, in three steps on the same bench:
+
+1. Every lag is tau + q/IB, fitted over codes 0, nominal and 15, and the loop bias kloop = VT/(2 IB Rx) takes the
+   core's Rx, which reads 3.1 to 3.7% above VT/2IB. The model's f0 then read 2.0 to 2.2% low and its Q up to 5.0%
+   high at tt.
+2. beta lags by its measured phase (3.5 degrees at 4.8 MHz), and the x law lags so that the x port is inductive as
+   the core's is (-90 fF at tt). f0 came within -0.7 to +0.4% and Q within +0.3 to +3.3% at the three corners,
+   but the model's HD2 was -47.8 dBc against the transistors' -33.4 at tt.
+3. The copy lag is fitted to the transistors' HD2 by a secant on three model tones. HD2 then agrees within 0.1 dB
+   and HD3 within 1.4 dB. The copy lag raises the model's alpha at f0 to the transistors' 1.512 at tt, and f0 reads
+   +0.9 to +2.3% at tt, +0.8 to +2.3% at slow_cold and +0.9 to +2.6% at fast_hot. The rest comes from the droop of
+   beta (1.0%) and gamma (0.3%) at f0, which a one-pole lag does not carry.
