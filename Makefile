@@ -94,5 +94,14 @@ lvs: layout
 pex: layout
 	signoff run signoff/cccfa.toml --only drc,lvs,pex
 
-model datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# Long records on the Verilog-A model filter, outside make test
+# Runs the model bench at tt, the grid of codes, temperatures and supplies, and the long spectra, two at a time.
+model: layout
+	@mkdir -p build
+	python3 benches/model_records.py | tee build/model_records.log
+
+# Write the datasheet from the sign-off's table, the model records and the pending list
+SIGNOFF_SPEC ?= build/signoff/elltune/spec
+
+datasheet:
+	python3 benches/make_datasheet.py --spec $(SIGNOFF_SPEC)
