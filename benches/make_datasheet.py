@@ -527,7 +527,9 @@ def write_datasheet(args):
 
     # List the open items
     lines += ["Open items", "----------", "",
-              "These items stand in the sign-off's pending list. Each is still run and printed.", ""]
+              "These items stand in the sign-off's pending list (signoff/pending as it was when this page was "
+              "generated). Each is",
+              "still run and printed.", ""]
     lines += rst_table(["Item", "Reason"], [[key, reason] for key, reason in pending.items()], [25, 75])
 
     text = "\n".join(lines).rstrip() + "\n"
@@ -562,11 +564,13 @@ def model_section(model):
         nominal = [line.split(":")[1].split()[0] for line in model["spot"][0] if line.startswith("Nominal code:")]
         shown = {"0", str(CODES - 1)} | set(nominal)
         differences = [float(row["f0_diff_pct"]) for row in spot if row["f0_diff_pct"]]
+        labels = [f"{code} (nominal)" if nominal and code == nominal[0] else code for code in sorted(shown, key=int)]
         lines += ["The model against the transistors (extracted core, schematic bias blocks) at the tt process and "
-                  f"3.3 V, at codes {', '.join(sorted(shown, key=int))}"
-                  f"{' (nominal ' + nominal[0] + ')' if nominal else ''}. Over every code at these temperatures, "
-                  f"f0 of the model lies {min(differences):+.2f} to {max(differences):+.2f}% from the transistors'."
-                  if differences else "", ""]
+                  f"3.3 V, at codes {', '.join(labels[:-1])} and {labels[-1]}."]
+        if differences:
+            lines += [f"Over every code at these temperatures, f0 of the model lies {min(differences):+.2f} to "
+                      f"{max(differences):+.2f}% from the transistors'."]
+        lines += [""]
         lines += rst_table(["Code", "Temperature (C)", "f0, transistors (MHz)", "f0, model (MHz)", "Difference (%)"],
                            [[row["code"], row["temp_c"], row["f0_transistor_mhz"], row["f0_model_mhz"],
                              row["f0_diff_pct"]] for row in spot if row["code"] in shown])

@@ -42,6 +42,7 @@ BENCH_PAIRS = (("Q at the nominal code", "q_model", "q_transistor"),
                ("HD2 at 20 mVpp, 20 periods (dBc)", "hd2_model_db", "hd2_transistor_db"),
                ("HD3 at 20 mVpp, 20 periods (dBc)", "hd3_model_db", "hd3_transistor_db"))
 POOLED = ("grid", "spot", "spectra", "two_tone")
+LOAD = {"start": math.nan, "end": math.nan}
 
 CONFIG = "signoff/elltune.toml"
 BUILD = ROOT / "build/model"
@@ -338,8 +339,22 @@ def ngspice_job(folder, deck, outputs):
             reason = re.sub(r"\s+", " ", line[start if start >= 0 else line.find(problem.group(0)):]).strip()
         else:
             reason = f"exit {code}" if code else f"no {', '.join(missing)}"
-        raise RuntimeError(f"{relative(folder)}: {reason} (see run.log)")
+        raise RuntimeError(f"{relative(folder)}: {reason}{runaway(folder, outputs)} (see run.log)")
     return seconds
+
+
+def runaway(folder, outputs):
+    """How far the output had swung in the partial record that a failed transient leaves, if it left one."""
+    for name in outputs:
+        try:
+            data = read_wrdata(folder / name)
+            swing = np.abs(data["v(out)"] - data["v(cm)"])
+            time_points = data["time"]
+        except (ValueError, KeyError):
+            continue
+        peak = int(np.argmax(swing))
+        return f"; v(out) had swung {swing[peak]:.3g} V from v(cm) by t = {time_points[peak] * 1e6:.3g} us"
+    return ""
 
 
 def relative(path):
@@ -520,7 +535,9 @@ def plot_f0(grid, spot, path):
     lower.set_ylabel("f0 against 27 C, 3.3 V (%)")
     lower.set_xticks(codes)
     lower.grid(True, linewidth=0.3)
-    lower.legend(fontsize=7, loc="lower left")
+    bottom, top = lower.get_ylim()
+    lower.set_ylim(bottom - 0.35 * (top - bottom), top)
+    lower.legend(fontsize=7, loc="lower left", ncol=3)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -725,7 +742,9 @@ def write_document(results, parts, run_name, total, nominal, parameters_path, sp
         "Run",
         "---",
         "",
-        f"These records come from {run_name}. {launcher()} took {format_seconds(total)} of wall time.",
+        f"These records come from {run_name}. {launcher()} took {format_seconds(total)} of wall time",
+        f"on a machine of {os.cpu_count()} cores that other work shared (load average {LOAD['start']:.1f} at the "
+        f"start and {LOAD['end']:.1f} at the end).",
         "The grid, spot check and spectra runs share the two cores, so the table gives for each of them the "
         "summed time of its",
         "own runs.",
@@ -885,18 +904,20 @@ def write_document(results, parts, run_name, total, nominal, parameters_path, sp
     if failed:
         lines += ["These parts failed or were not run: " + "; ".join(failed) + ".", ""]
     lines += [
-        "The model's parameters are measured once, at tt, 27 C and the nominal code, and are held at every code, "
-        "temperature",
-        "and supply of the grid. Only VT and the bias currents from the transistor bias blocks follow those. The "
-        "grid covers",
-        "the tt process alone, and no mismatch is drawn.", ""]
+        "The model's parameters are fitted once, at tt and 27 C, and are held at every code, temperature and "
+        "supply of the",
+        "grid. Only VT and the bias currents from the transistor bias blocks follow those, with whatever the model "
+        "derives",
+        "from them. The grid covers the tt process alone, and no mismatch is drawn.", ""]
     if "rx_code0_error_pct" in bench and "rx_code15_error_pct" in bench:
+        law = (f"VT/(2 kloop IB) with one kloop ({parameters['kloop']:.4g}, fitted at the nominal code at tt)"
+               if "kloop" in parameters else "VT/2IB exactly")
         lines += [
-            "The model's x terminal follows VT/2IB exactly, while the transistor core's Rx lies "
-            f"{percent(bench['rx_code0_error_pct'])}% (code 0) and",
-            f"{percent(bench['rx_code15_error_pct'])}% (code 15) from it at tt in the model bench. The grid "
-            "therefore shows the drift of IB and of the",
-            "capacitors, not the conveyors' own departure from VT/2IB over temperature.", ""]
+            f"The model's x terminal follows {law}, while the transistor core's Rx lies",
+            f"{percent(bench['rx_code0_error_pct'])}% (code 0) and {percent(bench['rx_code15_error_pct'])}% (code 15) "
+            "from VT/2IB at tt in the model bench. The grid therefore",
+            "shows the drift of IB and of the capacitors, not the conveyors' own departure from VT/2IB over code and "
+            "temperature.", ""]
     if "hd2_model_db" in bench and "hd2_transistor_db" in bench:
         gap = bench["hd2_transistor_db"] - bench["hd2_model_db"]
         if abs(gap) > 3:
@@ -975,6 +996,7 @@ def main(argv=None):
     BUILD.mkdir(parents=True, exist_ok=True)
     RECORDS.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
+    LOAD["start"] = os.getloadavg()[0]
     commit, changed = work_tree()
     parts = {name: Part(name) for name in PARTS}
     results = {"grid": [], "spot": {}, "spectra": [], "two_tone": None, "bench": {}, "parameters": ({}, []),
@@ -1054,6 +1076,7 @@ def main(argv=None):
 
     # Write the tables, plots and the record page
     total = time.monotonic() - started
+    LOAD["end"] = os.getloadavg()[0]
     write_records(results, parts, commit, changed, total, nominal, parameters)
     failed = [name for name, part in parts.items() if part.status != "done"]
     if failed:

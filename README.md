@@ -31,10 +31,11 @@ npn13G2, sg13_hv MOS, rppd and cap_cmim.
 ## Results
 
 Figures from the whole sign-off in a CI-style run (`bash .ci/run` with an empty HOME on a clean clone of commit
-c6b1777). Both conveyors are the
+029de0c). Both conveyors are the
 extracted CC-CFA core (layout/cccfa.py, capacitance extracted by signoff); ptat_bias, tune_dac, vcm_ref, C1 and C2
 are simulated from their schematic netlists with estimated wire loads. signoff prints these as "on the schematic"
-because those three blocks have no layout. Rows that are not met stand in `signoff/pending`.
+because those three blocks have no layout, and the model rows as "configured", because the model bench is the
+project's own command. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -46,7 +47,7 @@ because those three blocks have no layout. Rows that are not met stand in `signo
 | f0_highest (code 15) | at least 7 MHz | 8.52 | 7.08 | 10.32 | met |
 | code_step | at most 15% | 14.59 | 14.66 | 14.50 | met |
 | q_low, q_high | 1.1985 to 1.6215 | 1.378 to 1.403 | 1.363 to 1.384 | 1.406 to 1.434 | met |
-| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | sample 2 lost its operating point at code 9, the other nine 1.281 to 1.570 | | | pending |
+| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | sample 2 lost its operating point at code 9 at the shorted dummies; 1.281 to 1.570 over all 10 with their self-heating off (`make quiet-dummies`) | | | pending (tool) |
 | f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.38 to +0.64 | -1.53 to +0.81 | -1.36 to +0.54 | met |
 | thd, 20 mVpp at 5 MHz | at most -36 dBc | -33.3 | -31.7 | -34.4 | pending |
 | thd_stretch | at most -42 dBc | -33.3 | -31.7 | -34.4 | stretch, missed |
@@ -66,7 +67,9 @@ because those three blocks have no layout. Rows that are not met stand in `signo
 | offset_stretch (30 samples) | mean and 3 sigma within 15 mV | -15.6 to +15.2 mV (mean and 3 sigma, all 30 samples) | | | stretch, missed |
 | f0_lowest_mismatch (project, 10 samples) | at most 3.5 MHz | | | 3.07 to 3.70, 9 outside | pending, out of reach |
 | f0_highest_mismatch (project, 10 samples) | at least 7 MHz | | 6.30 to 7.67, 1 outside | | pending, out of reach |
-| model_f0 | within 3% | | | | not built |
+| model_f0, worst of codes 0, nominal and 15 | within 3% | +2.30 | +2.26 | +2.55 | met |
+| model_alpha (project) | 1.425 to 1.575 | 1.499 | 1.499 | 1.500 | met |
+| model_q (project), worst of codes 0, nominal and 15 | within 5% | +1.66 | +1.22 | +2.62 | met |
 
 The core alone (`signoff run signoff/cccfa.toml`, same CI run) passes drc, lvs and pex, and its x-terminal law
 holds within 2.9 to 4.8% of VT/2IB at codes 0 and 15 at every corner. doc/matching.rst gives the spread of 30
@@ -84,6 +87,14 @@ running round the south of the core on Metal2 and Metal3. The core still passes 
 from 1.434 to 1.676 (`signoff sim signoff/elltune.toml codes --corner fast_hot --samples 0` on the clean and the
 patched core, commit aa2f4f1). At tt and slow_cold it reads 1.596 and 1.548, inside the limit, so the catch rests
 on fast_hot alone.
+
+The Verilog-A model (model/cccfa.va, model/README.rst) keeps the core's class-AB loop with the x law
+4 kloop IB sinh(v/2VT), the copy and z-mirror lags and lags on y and x. The model bench (benches/model.py) measures
+one extracted conveyor in place of CFA2 at codes 0, nominal and 15, fits the copy lag to the transistor filter's
+HD2, writes the parameters into its run folder and compares the model filter, which benches/model_filter.py derives
+from spice/elltune.spice, with the transistor filter. The planted model fault (`tests/faults/model_fault.patch`)
+leaves one of the three pMOS z-mirror output units out of the schematic and the drawing. The core still passes DRC
+and LVS, alpha falls to 1.248, and model_alpha catches it at every corner (same CI run).
 
 ## Commands
 
@@ -129,7 +140,7 @@ module, or with python3 if PYTHON_EXE is unset. To check another layout, run `$P
 The project needs `signoff`, the sign-off command installed on the machine, and ngspice with the IHP SG13G2 kit
 under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not met yet are listed, with
 their figures and reasons, in `signoff/pending`; CI prints that list. Python 3 with numpy, scipy and pytest runs the
-measurement scripts and tests.
+measurement scripts and tests, OpenVAF compiles the model, and `make model` also needs matplotlib for its plots.
 
 ## Pins
 
@@ -185,33 +196,37 @@ stack budget (doc/stack_budget.rst) shows how the loop fits 3.0 V at -20 C.
 
 ## Bench CPU time
 
-Time of each bench run in the CI-style run of commit c6b1777, from the times its deck and log were written. Up
-to eight single-threaded ngspice runs shared the 8 cores, so each figure is close to that run's CPU time. Every
-whole-filter bench simulates the extracted core. The whole run took 17.7 minutes of wall time, of which the spec
-check took 14.4 and the two planted faults 2.9. It ended SIGNOFF OPEN, with every failing item in the pending list,
-both faults caught, and 158 unit tests passed. `make typ` took 2 min 55 s on a fresh clone of commit c3f2ccf, with
-one ngspice run on one core.
+Time of each bench run in the CI-style run of commit 029de0c, from the times its deck and log were written (the
+model bench from its run folder). Up to eight single-threaded ngspice runs shared the 8 cores, and a `make model`
+run with two more shared them for most of the spec check, so each figure lies above that run's CPU time. Every
+whole-filter bench simulates the extracted core. The whole run took 63.2 minutes of wall time, of which the spec
+check took 30.4, the three planted faults 24.1 and `make quiet-dummies` about 6. It ended SIGNOFF OPEN, with every
+failing item in the pending list, the three faults caught, the quiet-dummies run met, and 295 unit tests passed.
+The run misses the 30 minutes that CI aims at, mainly because each model bench takes about 10 minutes of one core
+and the model fault runs it again at three corners. `make typ` took 2 min 55 s on a fresh clone of commit c3f2ccf,
+with one ngspice run on one core.
 
 | Bench | Median seconds a run | Runs in CI |
 |---|---|---|
-| codes | 184 | 3 corners and 10 mismatch samples |
-| drift | 33 | 12 |
-| thd | 184 | 3 |
-| tran | 156 | 3 |
-| step | 107 | 3 |
-| cfa_step | 42 | 3 |
-| noise | 37 | 3 |
-| supply | 25 | 1 |
-| offset | 6 | 30 |
-| startup | 60 | 3, and 3 more for the planted start-up fault |
-| soa | 132 | 3 |
-| startup_fast | 87 | 3 |
-| edge | 25 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
+| codes | 307 | 3 corners and 10 mismatch samples, and 10 more in `make quiet-dummies` |
+| drift | 57 | 12 |
+| thd | 290 | 3 |
+| tran | 241 | 3 |
+| step | 148 | 3 |
+| cfa_step | 62 | 3 |
+| noise | 62 | 3 |
+| supply | 41 | 1 |
+| offset | 10 | 30 |
+| startup | 90 | 3, and 3 more for the planted start-up fault |
+| soa | 214 | 3 |
+| startup_fast | 116 | 3 |
+| edge | 40 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
+| model | about 870 | 3, and 3 more for the planted model fault |
 
 The transient benches start from the operating point, with their tones and steps near t = 0, and force 2 ns steps
 only in the window that they measure. The 1 ms supply ramps of startup and soa take 500 ns steps, under 2 mV of
 supply each, and the 1 us ramp of soa 10 ns steps.
 thd, tran, step and noise find the code nearest 5 MHz by bisection over the codes (benches/nearest.inc), and the
 two f0 mismatch rows run edge, which simulates codes 0 and 15 only. The planted layout fault reruns codes at the
-three corners. The sign-off runs ngspice with noopiter, so every operating point starts from gmin stepping (Design
+three corners, and the planted model fault reruns the model bench. The sign-off runs ngspice with noopiter, so every operating point starts from gmin stepping (Design
 failures, section "Operating point of the mismatch samples on the extracted core").
