@@ -5,6 +5,8 @@ import math
 
 import numpy as np
 
+from elltune.measure import _vector
+
 BOLTZMANN_EV = 8.617333262e-5
 ZERO_CELSIUS = 273.15
 
@@ -45,12 +47,7 @@ def _complex(value, name):
 
 
 def _samples(values, name):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    return array
+    return _vector(values, name)
 
 
 def thermal_voltage(temp_c):
