@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/elltune.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test pytest signoff quiet-dummies typ tune corners crossings matching stability lags soa layout rules picture lvs pex model datasheet
+.PHONY: test pytest signoff typ tune corners crossings matching stability lags soa layout rules picture lvs pex model datasheet
 
 # Run the unit tests, then the whole sign-off
 test: pytest signoff
@@ -15,14 +15,6 @@ pytest:
 signoff: benches/soa.sp layout rules
 	signoff run signoff/cccfa.toml
 	signoff run $(CONFIG)
-	$(MAKE) quiet-dummies
-
-# Hold the codes rows over 10 mismatch samples on the extraction with the shorted dummies' self-heating off
-# The sign-off's own extraction loses one sample's operating point at those dummies (Design failures).
-quiet-dummies: layout
-	signoff extract signoff/cccfa.toml
-	python3 -m elltune.dummies build/extracted/cccfa.spice build/extracted/cccfa_quiet.spice
-	signoff sim sweeps/quiet_dummies.toml codes --corner tt --samples 10 --out build/quiet_dummies
 
 # Print f0, Q, peak gain and THD at the code nearest 5 MHz, typical corner
 # The thd bench finds the code, takes its response and one transient. A missed row makes signoff sim exit
@@ -100,8 +92,9 @@ model: layout
 	@mkdir -p build
 	python3 benches/model_records.py | tee build/model_records.log
 
-# Write the datasheet from the sign-off's table, the model records and the pending list
+# Write the datasheet and its figures from a whole sign-off run, the model records and the pending list
+# The core picture is drawn again first, so that it shows the layout of the work tree.
 SIGNOFF_SPEC ?= build/signoff/elltune/spec
 
-datasheet:
+datasheet: picture
 	python3 benches/make_datasheet.py --spec $(SIGNOFF_SPEC)

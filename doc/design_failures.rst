@@ -233,6 +233,13 @@ core rescaled and the core redrawn. The row stays in the pending list with the f
    the rest of the second order most likely comes from the sink half's own nonlinear poles at m and t, which these
    runs do not separate.
 
+The thd bench itself read about 0.2 dB high. It forced 2 ns steps from 4 us, where its kept window begins, so the
+output was still settling from the 20 ns solution during the first half microsecond of the window. With the
+harmonics taken out, the rest of the record stood at -30 dBc in the first period and -55 dBc in the last. A copy
+of the deck that starts the fine steps at 3 us read -33.46 dBc at tt (HD2 -33.59, HD3 -48.61) against -33.28 (HD2
+-33.44, HD3 -47.96), with the rest under -98 dBc (thd bench at tt, working tree of commit 84f98e0). The bench now
+starts its fine steps 1 us before the window.
+
 Operating point of the mismatch samples on the extracted core
 -------------------------------------------------------------
 
@@ -424,11 +431,26 @@ current, and the kit's self-heating node of every such device starts from the ju
 step. Which sample meets it moves with any change of the matrix. The schematic sets selft=0 on every npn13G2, which
 an extraction cannot carry, and LVS drops the dummies as shorted devices.
 
-The sign-off's extraction therefore keeps the q mismatch rows pending, with a reason that starts with 'tool:', and
-`make quiet-dummies` stands in for them in `make test`. It takes the same extraction with selft=0 on the 34 shorted
-dummies alone and runs the codes bench at tt with the same 10 samples. On that working tree every sample kept its
-operating point without a transient fallback, and Q over the 16 codes spans 1.281 to 1.570 (sample 2, 1.340 to
-1.371). The other nine samples give the same Q as in the sign-off's own run.
+The mend gives each dummy a junction in reverse, so that its inner nodes are held by a real bias. Two nets were
+tried for the collectors, with base and emitter on the ring as before, drawn and extracted, in the codes bench at tt
+with 10 mismatch samples (`signoff sim signoff/elltune.toml codes --corner tt --samples 10`, working tree of commit
+84f98e0):
+
+3. Collectors on t2, the diode node of QA in the translinear loop, about 0.75 V. All 10 samples kept their
+   operating point at all 16 codes, but Q at tt rose from 1.373 to 1.403 to 1.461 to 1.490 and the samples reached
+   1.682 against 1.6215 (sample 9). The nominal code moved from 5 to 6 and the peak gain from 3.85 to 4.29 dB. The
+   collector and substrate junctions of the 34 dummies load t2, whose only hold is 1/gm of QA, so the loop gains a
+   pole that adds phase at f0 at every code alike. That run changed nothing but the collector net, so the rise in Q
+   is that load.
+4. Collectors on nad, the gate line of the nMOS sinks, about 1 V and held by its 20 uA diode. The ring's
+   capacitance there only filters a bias line that carries no signal. The side columns of dummies are strapped on
+   Metal2 to the outer rows, and the nad lane rises at its ia unit, because a track from the array to that unit does
+   not fit in the crowded band of row 8. DRC, LVS and the extraction pass. All 10 samples kept their operating point
+   at all 16 codes, with no transient fallback. Q at tt spans 1.373 to 1.403, the centre is 4.818 MHz at code 5 and
+   the peak gain 3.851 dB, the figures of the quiet-dummies run to within 0.01. Q over the samples spans 1.276 to
+   1.569 against 1.1985 to 1.6215, so both q mismatch rows are met on the sign-off's own extraction.
+
+The dummies stay on nad, and the quiet-dummies run that stood in for the q mismatch rows is removed.
 
 Model against the transistors
 -----------------------------

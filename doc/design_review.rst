@@ -265,10 +265,11 @@ K1 to K4. Rows still open are listed in the pending file.
        a Vbe near 1.9 V) and at 0.1 uS (the start-up sense node k, pulled up by 30 nA). The PTAT npn hang from a
        node fed through 6 kohm with 150 fF to vdd, and the pull-ups carry 70 to 790 nA. No option was changed
        (Design failures, "Operating point of the mismatch samples, cause found"). offset_stretch now gives a figure
-       from all 30 samples. One sample of the codes bench is still lost in the last gmin step, at the core's dummy
-       npn13G2, whose mend is in the layout and is open. The PTAT pair of 8 against 64 units was tried twice more
-       and stays open.
-     - q_low_mismatch and q_high_mismatch (9 of 10 samples), offset_stretch with 30 of 30
+       from all 30 samples. The last lost sample of the codes bench failed at the core's dummy npn13G2, whose pins
+       all sat on vss. Their collectors now sit on the nad bias line, about 1 V in reverse, and all 10 samples keep
+       their operating point (Design failures, "Shorted dummies under self-heating"). The PTAT pair of 8 against 64
+       units was tried twice more and stays open.
+     - q_low_mismatch and q_high_mismatch with 10 of 10 samples, offset_stretch with 30 of 30
    * - H3
      - The distortion attempts changed sizes without a measured cause.
      - hides the cure

@@ -26,7 +26,7 @@ ARRAY_ROWS = [
 NPN_NETS = {
     "QD1": ("p", "p", "p2"), "QD2": ("p2", "p2", "e1"), "QY": ("vrail", "y", "e1"), "Q1": ("kc", "p", "x"),
     "QB": ("t", "t", "t2"), "QA": ("t2", "t2", "vss"), "Q3": ("vrail", "t", "m"), "Q2": ("xc", "m", "vss"),
-    "QZ": ("zc", "m", "vss"),
+    "QZ": ("zc", "m", "vss"), "--": ("nad", "vss", "vss"),
     "QG": ("vrail", "y", "yg"), "QC": ("vk5", "vk5", "yg"), "QBA": ("vrail", "z", "ea"), "QBB": ("f", "f", "ea"),
     "QBC": ("g", "g", "f"), "QBD": ("vrail", "g", "w"),
 }
@@ -116,13 +116,16 @@ def draw_unit(x, y, group, bands):
     # Widen the collector and base bars so that Metal1 encloses their contact bars by 0.05 um
     rect("M1", x - 0.875, y + 1.0, x + 0.875, y + 1.26)
     rect("M1", x - 0.81, y - 1.27, x + 0.81, y - 1.01)
-    if group is None:
-        # Tie every terminal of a dummy to the ring
-        rect("M1", x - 2.95, y + 1.01, x - 0.9, y + 1.25)
+    collector, base, emitter = NPN_NETS[group]
+    if group == "--":
+        # Tie base and emitter of a dummy to the ring, and hold its collector on the nad line
+        rect("M1", x - 1.85, y + 1.01, x - 0.9, y + 1.25)
+        via(x - 1.7, y + 1.13, "M1", "M2", collector)
+        if bands:
+            pin(bands[0], collector, x - 1.7, y + 1.13)
         rect("M1", x + 0.9, y - 1.26, x + 2.95, y - 1.02)
         rect("M1", x + 0.3, y - 0.12, x + 2.95, y + 0.12)
         return
-    collector, base, emitter = NPN_NETS[group]
     rect("M1", x - 1.85, y + 1.01, x - 0.9, y + 1.25)
     via(x - 1.7, y + 1.13, "M1", "M2", collector)
     pin(bands[0], collector, x - 1.7, y + 1.13)
@@ -160,7 +163,16 @@ for row, text in enumerate(ARRAY_ROWS):
     for column, name in enumerate(text.split()):
         x, y = ARRAY_X0 + PITCH_X * column, ARRAY_Y0 + PITCH_Y * row
         bands = PIN_BANDS.get(name, (band_of(row),) * 3)
-        draw_unit(x, y, None if name == "--" else name, bands)
+        # Leave the side dummies off the crowded inner bands; a strap joins them to the outer rows
+        if name == "--" and 0 < row < len(ARRAY_ROWS) - 1:
+            bands = None
+        draw_unit(x, y, name, bands)
+
+# Strap the collectors of each side column of dummies on Metal2
+for column in (0, len(ARRAY_ROWS[0].split()) - 1):
+    strap_x = ARRAY_X0 + PITCH_X * column - 1.7
+    wire("M2", strap_x, ARRAY_Y0 + 1.13, strap_x, ARRAY_Y0 + PITCH_Y * (len(ARRAY_ROWS) - 1) + 1.13,
+         NPN_NETS["--"][0])
 ring_left, ring_lines = draw_ring(ARRAY_X0, ARRAY_Y0, len(ARRAY_ROWS), 8)
 via(ring_left + 0.3, ring_lines[0], "M1", "M2", "vss")
 pin("r0", "vss", ring_left + 0.3, ring_lines[0])
@@ -473,6 +485,9 @@ for net in sorted(bands_of, key=lambda name: -len(bands_of[name])):
         return total
 
     x = min(sorted(x for xs in reach.values() for x in xs), key=growth)
+    # Raise the nad lane at its ia unit, because a track from the array to that unit does not fit in r8
+    if net == "nad":
+        x = min(reach["r8"])
     for k in range(400):
         candidate = round(round(x / 0.6) * 0.6 + 0.6 * ((k + 1) // 2) * (1 if k % 2 else -1), 3)
         if 0.3 <= candidate <= 80.5 and not 47.3 <= candidate <= 51.7 and all(abs(candidate - lx) > 0.55 or ly1 < ylo - 0.5 or ly0 > yhi + 0.5

@@ -127,6 +127,13 @@ xqa_5 t2 t2 vss vss npn13G2 nx=1 selft=0 ; unit of two quads
 xqa_6 t2 t2 vss vss npn13G2 nx=1 selft=0 ; unit of two quads
 xqa_7 t2 t2 vss vss npn13G2 nx=1 selft=0 ; unit of two quads
 xqa_8 t2 t2 vss vss npn13G2 nx=1 selft=0 ; unit of two quads
+
+* Ring of dummies around the npn array
+* A dummy with every pin on one net has no bias, and under the kit's self-heating its inner nodes can lose the
+* operating point. Each collector sits on the nad line, so its junction is held about 1 V in reverse and carries
+* only leakage. nad is a quiet bias line, where the ring's junction capacitance only filters; on t2 it lifted Q.
+xdummy nad vss vss vss npn13G2 nx=1 selft=0 m=34 ; the outer ring of the array, Vce near 1 V
+
 xq3_1 vrail t m vss npn13G2 nx=1 selft=0 ; quad unit
 xq3_2 vrail t m vss npn13G2 nx=1 selft=0 ; quad unit
 xq3_3 vrail t m vss npn13G2 nx=1 selft=0 ; quad unit

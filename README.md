@@ -47,7 +47,7 @@ project's own command. Rows that are not met stand in `signoff/pending`.
 | f0_highest (code 15) | at least 7 MHz | 8.52 | 7.08 | 10.32 | met |
 | code_step | at most 15% | 14.59 | 14.66 | 14.50 | met |
 | q_low, q_high | 1.1985 to 1.6215 | 1.378 to 1.403 | 1.363 to 1.384 | 1.406 to 1.434 | met |
-| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | sample 2 lost its operating point at code 9 at the shorted dummies; 1.281 to 1.570 over all 10 with their self-heating off (`make quiet-dummies`) | | | pending (tool) |
+| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | 1.276 to 1.569 | | | met |
 | f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.38 to +0.64 | -1.53 to +0.81 | -1.36 to +0.54 | met |
 | thd, 20 mVpp at 5 MHz | at most -36 dBc | -33.3 | -31.7 | -34.4 | pending |
 | thd_stretch | at most -42 dBc | -33.3 | -31.7 | -34.4 | stretch, missed |
@@ -109,14 +109,11 @@ conveyor loaded with the extracted core's node capacitances (doc/distortion.rst)
 stable, at tt, slow_cold and fast_hot (doc/stability.rst). `make matching` records the spread of 30 mismatch
 samples at tt (doc/matching.rst). `make crossings` runs each block's shortest bench once at the crossings of the
 specification's ranges (doc/crossings.rst). These three are longer sweeps outside `make test`, and their
-configuration for the crossings lies in sweeps/ so that CI does not run it as a sign-off. `make quiet-dummies`,
-which `make test` runs after the sign-off, runs the codes bench over the 10 mismatch samples at tt on the extracted
-core with self-heating off on its 34 shorted dummy npn13G2 (sweeps/quiet_dummies.toml), and fails if a row is
-missed. It stands in for the q mismatch rows, whose one lost sample comes from those dummies (Design failures,
-"Shorted dummies under self-heating"). `make model` runs the model bench at tt and
+configuration for the crossings lies in sweeps/ so that CI does not run it as a sign-off. `make model` runs the model bench at tt and
 then the Verilog-A model filter over the 16 codes, -20 to 85 C and 3.0 to 3.6 V, with transistor spot checks and
-the long spectra (doc/model_records.rst). `make datasheet` writes doc/datasheet.rst from the sign-off's table in
-build/signoff/elltune/spec, the model records and the pending list.
+the long spectra (doc/model_records.rst). `make datasheet` draws the core picture again, then writes doc/datasheet.rst and its
+figures doc/datasheet_*.png from the spec folder of a whole sign-off run (SIGNOFF_SPEC, by default
+build/signoff/elltune/spec), the model records and the pending list. It needs matplotlib.
 
 `make layout` draws the CC-CFA core into build/gds/cccfa.gds. `make rules` then measures two groups of the kit's
 rules on it again with the project's own script (layout/rules.py), and `make test` runs it before the sign-off.
