@@ -5,9 +5,10 @@
 Vdd vdd 0 dc {vdd}
 Vsig src cm dc 0 ac 1 sin(0 10m 5meg 0)
 
-* Force 2 ns steps in the measuring window only, 100 a period of 5 MHz
-* At tt they read -33.28 dBc against -33.27 with 1 ns steps.
-Vtick tick 0 pwl(0 0 4u 0 4.001u 1m 4.002u 0 r=4u)
+* Force 2 ns steps from 1 us before the measuring window, 100 a period of 5 MHz
+* Fine steps that began with the window left the output settling from the coarse solution in its first period,
+* which read 0.18 dB high at tt.
+Vtick tick 0 pwl(0 0 3u 0 3.001u 1m 3.002u 0 r=3u)
 Rtick tick 0 1k
 
 .include benches/nearest.inc
