@@ -449,6 +449,10 @@ with 10 mismatch samples (`signoff sim signoff/elltune.toml codes --corner tt --
    at all 16 codes, with no transient fallback. Q at tt spans 1.373 to 1.403, the centre is 4.818 MHz at code 5 and
    the peak gain 3.851 dB, the figures of the quiet-dummies run to within 0.01. Q over the samples spans 1.276 to
    1.569 against 1.1985 to 1.6215, so both q mismatch rows are met on the sign-off's own extraction.
+   The soa bench at slow_cold gives npn_vce 1.487 V against 1.5, on Q3 of CFA1 during the 1 us ramp, where the
+   same bench on commit 84f98e0 gave 1.461 V on Q1. The row is met with 13 mV to spare. Which part of the new
+   drawing (the ring's load on nad, or the new strap and lane beside other nets) lifts Q3 during the ramp was not
+   separated.
 
 The dummies stay on nad, and the quiet-dummies run that stood in for the q mismatch rows is removed.
 
