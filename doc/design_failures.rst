@@ -431,10 +431,11 @@ current, and the kit's self-heating node of every such device starts from the ju
 step. Which sample meets it moves with any change of the matrix. The schematic sets selft=0 on every npn13G2, which
 an extraction cannot carry, and LVS drops the dummies as shorted devices.
 
-The mend gives each dummy a junction in reverse, so that its inner nodes are held by a real bias. Two nets were
-tried for the collectors, with base and emitter on the ring as before, drawn and extracted, in the codes bench at tt
-with 10 mismatch samples (`signoff sim signoff/elltune.toml codes --corner tt --samples 10`, working tree of commit
-84f98e0):
+The mend gives each dummy a junction in reverse, so that its inner nodes are held by a real bias. Four nets were
+tried for the collectors, with base and emitter on the ring as before, each drawn and extracted and run in the codes
+bench at tt with 10 mismatch samples (`signoff sim signoff/elltune.toml codes --corner tt --samples 10`, working
+trees of commits 84f98e0 and 8a98982) and in the soa bench at slow_cold and at the crossing of slow transistors with
+fast passives (sweeps/crossings.toml):
 
 3. Collectors on t2, the diode node of QA in the translinear loop, about 0.75 V. All 10 samples kept their
    operating point at all 16 codes, but Q at tt rose from 1.373 to 1.403 to 1.461 to 1.490 and the samples reached
@@ -442,19 +443,25 @@ with 10 mismatch samples (`signoff sim signoff/elltune.toml codes --corner tt --
    collector and substrate junctions of the 34 dummies load t2, whose only hold is 1/gm of QA, so the loop gains a
    pole that adds phase at f0 at every code alike. That run changed nothing but the collector net, so the rise in Q
    is that load.
-4. Collectors on nad, the gate line of the nMOS sinks, about 1 V and held by its 20 uA diode. The ring's
-   capacitance there only filters a bias line that carries no signal. The side columns of dummies are strapped on
-   Metal2 to the outer rows, and the nad lane rises at its ia unit, because a track from the array to that unit does
-   not fit in the crowded band of row 8. DRC, LVS and the extraction pass. All 10 samples kept their operating point
-   at all 16 codes, with no transient fallback. Q at tt spans 1.373 to 1.403, the centre is 4.818 MHz at code 5 and
-   the peak gain 3.851 dB, the figures of the quiet-dummies run to within 0.01. Q over the samples spans 1.276 to
-   1.569 against 1.1985 to 1.6215, so both q mismatch rows are met on the sign-off's own extraction.
-   The soa bench at slow_cold gives npn_vce 1.487 V against 1.5, on Q3 of CFA1 during the 1 us ramp, where the
-   same bench on commit 84f98e0 gave 1.461 V on Q1. The row is met with 13 mV to spare. Which part of the new
-   drawing (the ring's load on nad, or the new strap and lane beside other nets) lifts Q3 during the ramp was not
-   separated.
+4. Collectors on nad, the gate line of the nMOS sinks, about 1 V. All 10 samples kept their operating point, with Q
+   1.276 to 1.569 over the samples and 1.373 to 1.403 at tt. But npn_vce at slow_cold rose from 1.461 V (Q1 of
+   CFA1) to 1.487 V on Q3 during the 1 us ramp, and at the crossing to 1.611 V, where commit 84f98e0 gave 1.461 V.
+   The ring's capacitance on nad holds back the sinks that nad gates, vcasp among them, so the t source and Q3 come
+   up late while vrail is already up. The tie was taken back.
+5. Collectors on rnd, the 0.1 V source of the nad diode. The samples converged (Q 1.282 to 1.572) and the fast ramp
+   gave 1.462 V again, but the 1 ms ramp of the soa bench at slow_cold now stopped at 0.646 ms with "Timestep too
+   small" in the CFA2 buffer, the event that the crossing already showed (pending list), so the locked npn_vce row
+   lost its figure. It was not kept.
+6. Collectors on a net of their own, dum, which feeds nothing. Two dummies at opposite corners of the ring are
+   diode connected and hold dum one Vbe up, fed by a 1 by 3 um pMOS on the ib line, about a third of an ib unit.
+   DRC, LVS and the extraction pass. All 10 samples kept their operating point at all 16 codes, with no transient
+   fallback. Q at tt spans 1.379 to 1.403, the centre is 4.821 MHz at code 5 and the design gain is met within
+   0.012 dB. Q over the samples spans 1.307 to 1.568 against 1.1985 to 1.6215; the new devices take their own
+   random draws, so the samples are not those of the earlier tries. npn_vce at slow_cold is 1.463 V and the fast
+   ramp at the crossing 1.462 V, both on Q1 again.
 
-The dummies stay on nad, and the quiet-dummies run that stood in for the q mismatch rows is removed.
+The dummies stay on dum, and the quiet-dummies run that stood in for the q mismatch rows is removed.
+
 
 Model against the transistors
 -----------------------------

@@ -266,8 +266,8 @@ K1 to K4. Rows still open are listed in the pending file.
        node fed through 6 kohm with 150 fF to vdd, and the pull-ups carry 70 to 790 nA. No option was changed
        (Design failures, "Operating point of the mismatch samples, cause found"). offset_stretch now gives a figure
        from all 30 samples. The last lost sample of the codes bench failed at the core's dummy npn13G2, whose pins
-       all sat on vss. Their collectors now sit on the nad bias line, about 1 V in reverse, and all 10 samples keep
-       their operating point (Design failures, "Shorted dummies under self-heating"). The PTAT pair of 8 against 64
+       all sat on vss. Their collectors now sit on a net of their own, one Vbe up, so each junction is in reverse,
+       and all 10 samples keep their operating point (Design failures, "Shorted dummies under self-heating"). The PTAT pair of 8 against 64
        units was tried twice more and stays open.
      - q_low_mismatch and q_high_mismatch with 10 of 10 samples, offset_stretch with 30 of 30
    * - H3

@@ -10,7 +10,7 @@ PITCH_Y = 5.31
 ARRAY_X0 = 3.4
 ARRAY_Y0 = 3.0
 ARRAY_ROWS = [
-    "-- -- -- -- -- -- -- --",
+    "-- -- -- -- -- -- -- DD",
     "-- QA QB QA QA QB QA --",
     "-- QZ Q2 QZ Q3 Q2 QZ --",
     "-- Q2 QZ Q3 QZ QZ Q2 --",
@@ -20,13 +20,13 @@ ARRAY_ROWS = [
     "-- Q2 QZ QZ Q3 QZ Q2 --",
     "-- QZ Q2 Q3 QZ Q2 QZ --",
     "-- QA QB QA QA QB QA --",
-    "-- -- -- -- -- -- -- --",
+    "DD -- -- -- -- -- -- --",
 ]
 # Collector, base and emitter of each group
 NPN_NETS = {
     "QD1": ("p", "p", "p2"), "QD2": ("p2", "p2", "e1"), "QY": ("vrail", "y", "e1"), "Q1": ("kc", "p", "x"),
     "QB": ("t", "t", "t2"), "QA": ("t2", "t2", "vss"), "Q3": ("vrail", "t", "m"), "Q2": ("xc", "m", "vss"),
-    "QZ": ("zc", "m", "vss"), "--": ("nad", "vss", "vss"),
+    "QZ": ("zc", "m", "vss"), "--": ("dum", "vss", "vss"), "DD": ("dum", "dum", "vss"),
     "QG": ("vrail", "y", "yg"), "QC": ("vk5", "vk5", "yg"), "QBA": ("vrail", "z", "ea"), "QBB": ("f", "f", "ea"),
     "QBC": ("g", "g", "f"), "QBD": ("vrail", "g", "w"),
 }
@@ -118,7 +118,7 @@ def draw_unit(x, y, group, bands):
     rect("M1", x - 0.81, y - 1.27, x + 0.81, y - 1.01)
     collector, base, emitter = NPN_NETS[group]
     if group == "--":
-        # Tie base and emitter of a dummy to the ring, and hold its collector on the nad line
+        # Tie base and emitter of a dummy to the ring, and hold its collector on dum
         rect("M1", x - 1.85, y + 1.01, x - 0.9, y + 1.25)
         via(x - 1.7, y + 1.13, "M1", "M2", collector)
         if bands:
@@ -376,7 +376,7 @@ RP_LENGTH, RP_BENDS = 11.46, 15
 RP_PITCH = 11.55
 ib_units = [("ib", "sb"), ("sp", "sp1"), ("sp", "sp2"), ("st", "st1"), ("st", "st2"), ("sn", "sn1"), ("sn", "sn2")]
 extras = [[("p", "vcasp", "sp")], [("t", "vcasp", "st")], [("nbd", "vcasp", "sn")],
-          [("vcp1", "vcp1", "vdd")], [("vcasp", "vcasp", "vcp1")], [], []]
+          [("vcp1", "vcp1", "vdd")], [("vcasp", "vcasp", "vcp1")], [("dum", "ib", "vdd", 1, 3)], []]
 for i, (drain, source) in enumerate(ib_units):
     heads, _, _ = draw_resistor(RP_LENGTH, RP_BENDS, 0.3 + RP_PITCH * i, 86.9, False)
     resistor_pins(heads, (source, "vdd"), "t2")
@@ -387,8 +387,10 @@ for i, (drain, source) in enumerate(ib_units):
         if extra == "ntap":
             draw_tap("ntap", 3.0, "vdd", x, P_BASE, "t2")
             continue
-        drain_net, gate_net, source_net = extra
-        if i >= 3:
+        drain_net, gate_net, source_net = extra[:3]
+        if len(extra) == 5:
+            x += draw_mos("pmos", extra[3], extra[4], 1, gate_net, [source_net, drain_net], x, P_BASE, "t2") + 1.0
+        elif i >= 3:
             x += draw_mos("pmos", 4, 1, 1, gate_net, [source_net, drain_net], x, P_BASE, "t2") + 1.0
         else:
             x += draw_mos("pmos", 4, 0.5, 1, gate_net, [source_net, drain_net], x + 0.75, P_BASE, "t2",
@@ -485,9 +487,9 @@ for net in sorted(bands_of, key=lambda name: -len(bands_of[name])):
         return total
 
     x = min(sorted(x for xs in reach.values() for x in xs), key=growth)
-    # Raise the nad lane at its ia unit, because a track from the array to that unit does not fit in r8
-    if net == "nad":
-        x = min(reach["r8"])
+    # Raise the dum lane at its source, because a track from the array to it does not fit in t2
+    if net == "dum":
+        x = min(reach["t2"])
     for k in range(400):
         candidate = round(round(x / 0.6) * 0.6 + 0.6 * ((k + 1) // 2) * (1 if k % 2 else -1), 3)
         if 0.3 <= candidate <= 80.5 and not 47.3 <= candidate <= 51.7 and all(abs(candidate - lx) > 0.55 or ly1 < ylo - 0.5 or ly0 > yhi + 0.5

@@ -130,9 +130,11 @@ xqa_8 t2 t2 vss vss npn13G2 nx=1 selft=0 ; unit of two quads
 
 * Ring of dummies around the npn array
 * A dummy with every pin on one net has no bias, and under the kit's self-heating its inner nodes can lose the
-* operating point. Each collector sits on the nad line, so its junction is held about 1 V in reverse and carries
-* only leakage. nad is a quiet bias line, where the ring's junction capacitance only filters; on t2 it lifted Q.
-xdummy nad vss vss vss npn13G2 nx=1 selft=0 m=34 ; the outer ring of the array, Vce near 1 V
+* operating point. The collectors sit on dum, held one Vbe up by two of the ring, so each junction is in reverse.
+* dum feeds nothing: on t2 the ring's junction capacitance lifted Q, and on nad it raised Q3's Vce in a fast ramp.
+xdummy dum vss vss vss npn13G2 nx=1 selft=0 m=32 ; the outer ring of the array, Vce near 0.7 V
+xdummy_diode dum dum vss vss npn13G2 nx=1 selft=0 m=2 ; two opposite corners of the ring
+xsource_dum dum ib vdd vdd sg13_hv_pmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; a third of an ib unit, far over the ring's leakage
 
 xq3_1 vrail t m vss npn13G2 nx=1 selft=0 ; quad unit
 xq3_2 vrail t m vss npn13G2 nx=1 selft=0 ; quad unit

@@ -47,7 +47,7 @@ project's own command. Rows that are not met stand in `signoff/pending`.
 | f0_highest (code 15) | at least 7 MHz | 8.52 | 7.08 | 10.32 | met |
 | code_step | at most 15% | 14.59 | 14.66 | 14.50 | met |
 | q_low, q_high | 1.1985 to 1.6215 | 1.378 to 1.403 | 1.363 to 1.384 | 1.406 to 1.434 | met |
-| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | 1.276 to 1.569 | | | met |
+| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | 1.307 to 1.568 | | | met |
 | f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.38 to +0.64 | -1.53 to +0.81 | -1.36 to +0.54 | met |
 | thd, 20 mVpp at 5 MHz | at most -36 dBc | -33.3 | -31.7 | -34.4 | pending |
 | thd_stretch | at most -42 dBc | -33.3 | -31.7 | -34.4 | stretch, missed |
