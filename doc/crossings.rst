@@ -100,8 +100,8 @@ specification's.
 Results
 -------
 
-The figures below come from one run of ``signoff run sweeps/crossings.toml -j 4`` on commit b7375c0, on the
-extracted core (all six corners, 36 bench runs, about 17 minutes of wall time). "--" marks a row that holds
+The figures below come from one run of ``make crossings`` on commit e7025eb, on the extracted core
+(all six corners, 36 bench runs, about 14 minutes of wall time beside other runs). "--" marks a row that holds
 at tt only, or a run that gave no figure.
 
 .. list-table::
@@ -143,7 +143,7 @@ at tt only, or a run that gave no figure.
      - at least 7
      - 8.517
      - 7.084
-     - 10.300
+     - 10.299
      - 10.334
      - 7.072
      - 7.061
@@ -157,20 +157,20 @@ at tt only, or a run that gave no figure.
      - 14.62
    * - q_low, least Q
      - at least 1.1985
-     - 1.378
-     - 1.363
-     - 1.413
-     - 1.440
-     - 1.338
-     - 1.341
+     - 1.379
+     - 1.364
+     - 1.414
+     - 1.441
+     - 1.339
+     - 1.342
    * - q_high, greatest Q
      - at most 1.6215
      - 1.403
-     - 1.384
-     - 1.436
-     - 1.476
-     - 1.355
-     - 1.355
+     - 1.385
+     - 1.437
+     - 1.477
+     - 1.356
+     - 1.356
    * - centre, f0 at the nominal code (MHz)
      - 4.75 to 5.25
      - 4.821
@@ -189,7 +189,7 @@ at tt only, or a run that gave no figure.
      - --
    * - gain_design (dB)
      - -0.1 to 0.1
-     - 0.008
+     - 0.012
      - --
      - --
      - --
@@ -198,15 +198,15 @@ at tt only, or a run that gave no figure.
    * - gain_spread (dB)
      - -0.9 to 0.9
      - 0.01
-     - -0.28
+     - -0.27
      - 0.31
      - 0.55
      - -0.45
-     - -0.46
+     - -0.45
    * - vcm_isolation (%)
      - at most 1
-     - 0.811
-     - 0.869
+     - 0.812
+     - 0.870
      - 0.750
      - 0.997
      - 0.655
@@ -215,7 +215,7 @@ at tt only, or a run that gave no figure.
      - at most 50
      - 16.0
      - 24.1
-     - 24.0
+     - 23.9
      - 20.6
      - 15.8
      - 26.7
@@ -262,15 +262,16 @@ at tt only, or a run that gave no figure.
    * - npn_vce (V)
      - at most 1.5
      - 1.344
-     - 1.461
+     - 1.463
      - 1.401
-     - --
+     - -- (1.462 in the fast ramp)
      - 1.384
      - 1.366
 
 Every figure meets its limit. The soa bench gave no figure at slow_cold_fast_passives: its 1 ms ramp stopped at
-0.64 ms with "Timestep too small" in an npn13G2 of CFA2, where IB arrives and the conveyors snap on. The startup
-bench, whose ramp is the same, finished at that corner. Design failures, "Operating point of the mismatch samples,
+0.64 ms with "Timestep too small" in an npn13G2 of CFA2, where IB arrives and the conveyors snap on. Its 1 us ramp,
+which runs first, finished, and reached 1.462 V on Q1 of CFA1 against 1.5. The startup bench, whose 1 ms ramp is
+the same, finished at that corner. Design failures, "Operating point of the mismatch samples,
 cause found", gives how this event depends on the PTAT feed resistor without following its value in order. The
 case stands in the pending list. Every operating point converged without a transient fallback.
 
@@ -286,6 +287,10 @@ This is the intended effect of the PTAT bias, which makes Rx follow a resistor r
 Three figures lie close to their limits. f0 at code 0 is 3.44 MHz against 3.5 MHz at both corners with fast
 passives. f0 at code 15 is 7.06 to 7.08 MHz against 7.0 MHz at the three corners with slow passives. vcm_isolation
 is 0.997% against 1% at slow_cold_fast_passives.
+
+This run is the first on the core whose dummy npn13G2 hold their collectors on a net of their own. With the
+collectors on the nad line instead (run of commit 7e776f3), the 1 us ramp at slow_cold_fast_passives reached
+1.611 V on Q3 of CFA1 (Design failures, "Shorted dummies under self-heating").
 
 An earlier run (commit a326acb) missed npn_vce at slow_cold (1.513 V) and slow_cold_fast_passives (1.511 V) on Q1
 of CFA1 during the 1 us ramp, while IB was still off. The vk1 PTAT drop was shortened for it (Design failures,
