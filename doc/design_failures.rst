@@ -238,7 +238,8 @@ output was still settling from the 20 ns solution during the first half microsec
 harmonics taken out, the rest of the record stood at -30 dBc in the first period and -55 dBc in the last. A copy
 of the deck that starts the fine steps at 3 us read -33.46 dBc at tt (HD2 -33.59, HD3 -48.61) against -33.28 (HD2
 -33.44, HD3 -47.96), with the rest under -98 dBc (thd bench at tt, working tree of commit 84f98e0). The bench now
-starts its fine steps 1 us before the window.
+starts its fine steps 1 us before the window. The tran bench forces its steps the same way, but there the early
+start moved selectivity at tt only from 14.315 to 14.283 dB (commit e7025eb), so that bench was left as it is.
 
 Operating point of the mismatch samples on the extracted core
 -------------------------------------------------------------
