@@ -87,7 +87,8 @@ pex: layout
 	signoff run signoff/cccfa.toml --only drc,lvs,pex
 
 # Long records on the Verilog-A model filter, outside make test
-# Runs the model bench at tt, the grid of codes, temperatures and supplies, and the long spectra, two at a time.
+# Runs the model bench at tt, fits the copy lag to the transistors' 20 mVpp tone, then the grid of codes,
+# temperatures and supplies, the spot checks and the long spectra, two at a time.
 model: layout
 	@mkdir -p build
 	python3 benches/model_records.py | tee build/model_records.log

@@ -1,4 +1,6 @@
 # Model bench
+import argparse
+import json
 import math
 import os
 import re
@@ -15,18 +17,22 @@ from elltune.spicedata import read_wrdata  # noqa: E402
 TARGET = 5e6
 LOW_FREQUENCY = 10e3
 FILTER_SWEEP = "ac dec 100 1e6 3e7"
-X_STEP = 20e-9
+RX_STEP = 20e-9
 DEAD_BIAS_UA = 0.05
 LOW = 0
 AT_F0 = -1
 BLOCKS = ("ptat_bias", "tune_dac", "vcm_ref")
-TRIAL_COPY_LAG = 10e-9
-COPY_LAG_TRIES = 3
+COMMITTED = ROOT / "model" / "cccfa_model.spice"
+SIGNAL = "Vsig src cm dc 0 ac 1"
+MEASURED = "model_measured.json"
 
-# 20 mVpp at 5 MHz from t = 0, as the thd bench takes it: 2 ns steps in the last 20 periods only
-TONE = "Vsig src cm dc 0 ac 1 sin(0 10m 5meg 0)"
-TICK = "Vtick tick 0 pwl(0 0 4u 0 4.001u 1m 4.002u 0 r=4u)\nRtick tick 0 1k"
-TRAN = "tran 2n 8u 4u 20n"
+# Limit sweeps: x held from 0.6 V below to 0.4 V above its level, and z held from its level to either rail while x
+# stays 50 mV to either side, so that one half of the loop carries the z current
+X_BELOW = 0.6
+X_ABOVE = 0.4
+X_STEP = 0.01
+X_OFFSET = 0.05
+Z_STEP = 0.01
 
 # Each drive of the conveyor, and the vectors that its AC run writes
 DRIVES = {
@@ -133,14 +139,12 @@ def bias_check(name):
             f"echo \"bias_{name}_ua = $&ib_ua\"")
 
 
-def filter_control(label, codes, tran_code):
-    """AC runs at each code, then the tone at tran_code; codes may hold the search's result."""
+def filter_control(label, codes):
+    """One AC run at each code; codes may hold the search's result."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "save v(out) v(cm)"]
     for name, code in codes:
         lines += [f"alterparam code = {code}", "reset", FILTER_SWEEP, bias_check(name),
                   f"wrdata {label}_{name}.txt v(out) v(cm)"]
-        if name == tran_code:
-            lines += [TRAN, f"wrdata {label}_tran.txt v(out) v(cm)"]
     lines += [".endc", ".end"]
     return "\n".join(lines)
 
@@ -162,25 +166,15 @@ def filter_figures(folder, label, log, names):
     return figures
 
 
-def harmonics(folder, label):
-    record = data(folder, f"{label}_tran.txt")
-    out = column(record, "v(out)", label) - column(record, "v(cm)", label)
-    try:
-        return (measure.harmonic_db(record["time"], out, TARGET, 2),
-                measure.harmonic_db(record["time"], out, TARGET, 3))
-    except (KeyError, ValueError) as error:
-        fail(f"the {label} filter's tone record: {error}")
-
-
 def transistor_filter(env, folder):
     """Find the nominal code, then take the transistor filter at codes 0, nominal and 15."""
     deck = "\n".join([
         "* Model bench: transistor filter",
         includes(env, env["SIGNOFF_NETLIST"], *block_paths(), ROOT / "spice" / "elltune.spice",
                  ROOT / "benches" / "fixture.inc"),
-        "Vdd vdd 0 dc {vdd}", TONE, TICK,
+        "Vdd vdd 0 dc {vdd}", SIGNAL,
         f".include {ROOT / 'benches' / 'nearest.inc'}",
-        filter_control("transistor", [("code0", 0), ("nominal", "$&const.best"), ("code15", 15)], "nominal"),
+        filter_control("transistor", [("code0", 0), ("nominal", "$&const.best"), ("code15", 15)]),
     ])
     say("searching the code nearest 5 MHz on the transistor filter")
     log = simulate(folder, "transistor_filter", deck)
@@ -204,7 +198,7 @@ def fixture_for(subcircuit):
 
 
 def model_filter(env, folder, codes, osdi, params, label):
-    """The model filter at each of codes, with the tone at the nominal code."""
+    """The model filter at each of codes."""
     # Write the model filter and its fixture from the transistor ones
     netlist = folder / "model_filter.spice"
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "model_filter.py"), str(netlist)], cwd=ROOT,
@@ -218,9 +212,9 @@ def model_filter(env, folder, codes, osdi, params, label):
     deck = "\n".join([
         f"* Model bench: {label} filter",
         includes(env, *block_paths(), ROOT / "model" / "cccfa_model.spice", params, netlist, fixture),
-        "Vdd vdd 0 dc {vdd}", TONE, TICK,
+        "Vdd vdd 0 dc {vdd}", SIGNAL,
         f".control\npre_osdi {osdi}\n.endc",
-        filter_control(label, list(codes.items()), "nominal"),
+        filter_control(label, list(codes.items())),
     ])
     say(f"running the {label} filter")
     log = simulate(folder, f"{label}_filter", deck)
@@ -269,11 +263,13 @@ def conveyor_deck(env, title, device, code, frequency):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "op",
     ]
+
+    # Take the operating point as the mean of the two x sweep points
+    # Every analysis and every point of a DC sweep here searches the operating point again, so no op is run.
+    lines += [f"dc Ix {-RX_STEP} {RX_STEP} {2 * RX_STEP}", "wrdata rx.txt v(x)"]
     for name, vector in OP_VALUES.items():
-        lines += [f"let op_{name} = {vector}", f"echo \"op_{name} = $&op_{name}\""]
-    lines += [f"dc Ix {-X_STEP} {X_STEP} {2 * X_STEP}", "wrdata rx.txt v(x)"]
+        lines += [f"let op_{name} = mean({vector})", f"echo \"op_{name} = $&op_{name}\""]
     for drive, (source, vectors) in DRIVES.items():
         lines += [f"alter @{source}[acmag] = 1", f"ac lin 3 {LOW_FREQUENCY} {frequency}",
                   f"wrdata {drive}.txt {vectors}", f"alter @{source}[acmag] = 0"]
@@ -290,6 +286,9 @@ def run_conveyor(env, folder, title, device, code, frequency):
     if not 1e6 * op["ib"] > DEAD_BIAS_UA:
         fail(f"{title} has no live bias ({1e6 * op['ib']:.4g} uA)")
     sweep = data(place, "rx.txt")
+    currents = column(sweep, "i-sweep", f"{title}, x sweep")
+    if currents.size != 2 or abs(currents[0] + currents[1]) > 1e-3 * RX_STEP:
+        fail(f"{title}: the x sweep ran over {currents.size} points, not -{RX_STEP:g} and {RX_STEP:g} A")
     responses = {drive: data(place, f"{drive}.txt") for drive in DRIVES}
     for drive, vectors in responses.items():
         if column(vectors, "frequency", f"{title}, {drive} drive").size != 3:
@@ -334,7 +333,7 @@ def conveyor_figures(op, sweep, responses, frequency, temp_c, title):
             "cx": c_x, "cz": model.node_capacitance(y_z_high, frequency),
             "cw": model.node_capacitance(y_w_high, frequency),
             "vx0": model.offset(op["vx"], beta, op["vy"]), "vw0": model.offset(op["vw"], gamma, op["vz"]),
-            "supply": op["supply"], "vy": op["vy"],
+            "supply": op["supply"], "vx": op["vx"], "vy": op["vy"],
         }
     except ValueError as error:
         fail(f"{title}: {error}")
@@ -347,25 +346,43 @@ def conveyor(env, folder, device, code, frequency):
     return conveyor_figures(op, sweep, responses, frequency, float(env["SIGNOFF_TEMP"]), title)
 
 
-def pin_laws(env, folder, ib_range, bias):
-    """Pin voltages of one conveyor on ideal sinks, fitted to drop = offset + resistance * current."""
+def bare_conveyor_deck(env, ib_range, bias):
+    """One conveyor on ideal sinks: the bias pin sweeps with x open, then the limit sweeps with x held."""
     low, high = ib_range
-    deck = "\n".join([
-        "* Model bench: bias pins",
+    vx, vy, vdd = bias["vx"], bias["vy"], float(env["SIGNOFF_VDD"])
+    lines = [
+        "* Model bench: bias pins and limits",
         includes(env, env["SIGNOFF_NETLIST"]),
         "Vdd vdd 0 dc {vdd}",
-        f"Vy y 0 dc {bias['vy']}",
-        f"Vz z 0 dc {bias['vy']}",
+        f"Vy y 0 dc {vy}",
+        f"Vz z 0 dc {vy}",
+        f"Vx hold 0 dc {vx}",
+        "Rhold x hold 1e12",
         f"Iib ib 0 dc {bias['ib']}",
         f"Iia ia 0 dc {bias['ia']}",
+        "Iw 0 w dc 0",
         "XCFA vdd 0 y x z w ib ia cccfa",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"dc Iib {low} {high} {(high - low) / 4}", "wrdata pins_ib.txt v(ib) v(vdd)",
         f"dc Iia {0.75 * bias['ia']} {1.25 * bias['ia']} {0.125 * bias['ia']}", "wrdata pins_ia.txt v(ia) v(vdd)",
-        ".endc", ".end",
-    ])
-    say("measuring the ib and ia pins on ideal sinks")
-    simulate(folder, "pins", deck)
+    ]
+
+    # Hold x at its own level, then sweep it and z outward from there
+    # Each sweep starts at the operating point, where its search converges.
+    lines += ["alter Rhold = 1e-3",
+              f"dc Vx {vx} {vx + X_ABOVE} {X_STEP}", "wrdata x_above.txt v(x) i(vz)",
+              f"dc Vx {vx} {vx - X_BELOW} {-X_STEP}", "wrdata x_below.txt v(x) i(vz)"]
+    for half, level in (("source", vx - X_OFFSET), ("sink", vx + X_OFFSET)):
+        lines += [f"alter Vx dc = {level}",
+                  f"dc Vz {vy} {vdd} {Z_STEP}", f"wrdata z_top_{half}.txt v(z) i(vz) v(w)",
+                  f"dc Vz {vy} 0 {-Z_STEP}", f"wrdata z_bottom_{half}.txt v(z) i(vz) v(w)"]
+    return "\n".join(lines + [".endc", ".end"])
+
+
+def bare_conveyor(env, folder, ib_range, bias):
+    """Pin laws, drop = offset + resistance * current, and the limits of the x, z and w ports."""
+    say("measuring the ib and ia pins and the port limits on ideal sinks")
+    simulate(folder, "limits", bare_conveyor_deck(env, ib_range, bias))
     laws = {}
     for pin in ("ib", "ia"):
         sweep = data(folder, f"pins_{pin}.txt")
@@ -374,43 +391,96 @@ def pin_laws(env, folder, ib_range, bias):
             laws[pin] = model.line_fit(column(sweep, "i-sweep", "pins"), drop)
         except ValueError as error:
             fail(f"the {pin} pin: {error}")
-    return laws
+
+    # Take each half's largest current, then the z range and the w range within it
+    # The z current flows into the pin, out of Vz.
+    try:
+        z_current = []
+        for name in ("x_above", "x_below"):
+            z_current.extend(-column(data(folder, f"{name}.txt"), "i(vz)", name))
+        source, sink = model.half_limits(z_current, bias["alpha"])
+        tops, bottoms, sweeps = [], [], []
+        for half in ("source", "sink"):
+            for side, edges in (("top", tops), ("bottom", bottoms)):
+                sweep = data(folder, f"z_{side}_{half}.txt")
+                z = column(sweep, "v(z)", f"z_{side}_{half}")
+                edges.append(model.range_edge(z, -column(sweep, "i(vz)", f"z_{side}_{half}")))
+                sweeps.append((z, column(sweep, "v(w)", f"z_{side}_{half}")))
+        z_high, z_low = min(tops), max(bottoms)
+        w_ranges = [model.follower_range(z, w, z_low, z_high) for z, w in sweeps]
+        w_low, w_high = min(low for low, _ in w_ranges), max(high for _, high in w_ranges)
+    except ValueError as error:
+        fail(f"port limits: {error}")
+    limits = {"source": source, "sink": sink, "z_high": z_high, "z_low": z_low, "w_high": w_high, "w_low": w_low}
+    say(f"limits: source half {1e6 * source:.4g} uA, sink half {1e6 * sink:.4g} uA, z {z_low:.3f} to "
+        f"{z_high:.3f} V, w {w_low:.3f} to {w_high:.3f} V, y at {bias['vy']:.3f} V")
+    return laws, limits
 
 
-def fit(env, nominal, transistor, conveyors, laws, q_c):
-    """Model parameters from the conveyors at the three codes, with the notes that head the file."""
+def committed_copy_lag():
+    """tau_c and q_c of the committed default set in model/cccfa_model.spice."""
+    try:
+        text = COMMITTED.read_text()
+    except OSError as error:
+        fail(f"{COMMITTED} cannot be read ({error})")
+    values = {}
+    for name in ("tau_c", "q_c"):
+        found = re.findall(rf"^\.param\s+model_{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            fail(f"{COMMITTED} sets model_{name} {len(found)} times, not once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            fail(f"{COMMITTED} sets model_{name} to {found[0]}, which is no plain number")
+        if not values[name] >= 0:
+            fail(f"{COMMITTED} sets model_{name} to {found[0]}, which is negative")
+    return values["tau_c"], values["q_c"]
+
+
+def fit(measured, tau_c, q_c):
+    """Model parameters from the measured conveyors, with the notes that head the file."""
+    conveyors = measured["conveyors"]
     middle = conveyors["nominal"]
     alpha = middle["alpha"]
+    limits = measured["limits"]
+    laws = measured["laws"]
 
     # Fit each lag to tau + q / IB over the three codes, because the poles behind it follow IB
     currents = [conveyors[name]["ib"] for name in conveyors]
     try:
-        mirror = [model.mirror_lag_with_copy(conveyors[name]["tau"], transistor[name].f0, q_c / conveyors[name]["ib"])
+        mirror = [model.mirror_lag_with_copy(conveyors[name]["tau"], measured["f0"][name],
+                                             tau_c + q_c / conveyors[name]["ib"])
                   for name in conveyors]
         tau_p, q_p = model.bias_law(currents, mirror)
         tau_y, q_y = model.bias_law(currents, [conveyors[name]["y_tau"] for name in conveyors])
         tau_x, q_x = model.bias_law(currents, [max(0.0, -conveyors[name]["cx"] * conveyors[name]["rx"])
                                                for name in conveyors])
-        kloop = model.loop_bias(middle["rx"], middle["ib"], float(env["SIGNOFF_TEMP"]))
+        kloop = model.loop_bias(middle["rx"], middle["ib"], measured["temp"])
     except ValueError as error:
-        fail(f"lag fit: {error}")
+        raise ValueError(f"lag fit: {error}") from None
 
     # The model's own I1 and alpha I1 count in idd too
     idd = middle["supply"] - middle["ib"] - middle["ia"] - (1 + alpha) * 2 * kloop * middle["ib"]
     parameters = {
-        "alpha": alpha, "kloop": kloop, "beta": middle["beta"], "gamma": middle["gamma"], "tau_c": 0.0, "q_c": q_c,
-        "tau_p": tau_p, "q_p": q_p, "tau_y": tau_y, "q_y": q_y, "tau_x": tau_x, "q_x": q_x,
+        "alpha": alpha, "kloop": kloop, "beta": middle["beta"], "gamma": middle["gamma"], "tau_c": tau_c,
+        "q_c": q_c, "tau_p": tau_p, "q_p": q_p, "tau_y": tau_y, "q_y": q_y, "tau_x": tau_x, "q_x": q_x,
         "vx0": middle["vx0"], "rz": middle["rz"], "rw": middle["rw"], "vw0": middle["vw0"],
         "cx": max(middle["cx"], 0.0), "cz": max(middle["cz"], 0.0), "cw": max(middle["cw"], 0.0),
         "vib": laws["ib"][0], "rib": laws["ib"][1], "via": laws["ia"][0], "ria": laws["ia"][1], "idd": idd,
+        "isource": limits["source"], "ksink": limits["sink"] / (2 * kloop * middle["ib"]),
+        "ztop": limits["z_high"] - middle["vy"], "zbottom": limits["z_low"],
+        "wtop": limits["w_high"] - middle["vy"], "wbottom": limits["w_low"],
     }
     notes = [
         "Written by benches/model.py (the model bench) in its run folder",
-        f"corner {env['SIGNOFF_CORNER']}, {env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C, transistor conveyor in "
-        f"the place of CFA2 at the nominal code {nominal}, f0 {transistor['nominal'].f0 / 1e6:.4f} MHz",
-        "q_c/IB fits the transistor filter's HD2 at the nominal code; tau_p + q_p/IB fits the lag of alpha at the "
-        "pins at codes 0, nominal and 15 with that copy lag, tau_y + q_y/IB the phase of beta, tau_x + q_x/IB the "
-        "x port's inductance over Rx, and kloop the Rx at the nominal code",
+        f"corner {measured['corner']}, {measured['vdd']:g} V, {measured['temp']:g} C, transistor conveyor in the "
+        f"place of CFA2 at the nominal code {measured['nominal']}, f0 {measured['f0']['nominal'] / 1e6:.4f} MHz",
+        f"tau_c + q_c/IB is {measured['copy_lag_source']}; tau_p + q_p/IB fits the lag of alpha at the pins at "
+        "codes 0, nominal and 15 with that copy lag, tau_y + q_y/IB the phase of beta, tau_x + q_x/IB the x port's "
+        "inductance over Rx, and kloop the Rx at the nominal code",
+        "isource and ksink are the largest z currents over alpha with x held up to 0.6 V from its level, ztop and "
+        "zbottom the z range where the z current stays within 2%, wtop and wbottom the w range within it, on the "
+        "conveyor with ideal bias sinks at the nominal code",
     ]
     for name in ("cx", "cz", "cw"):
         if middle[name] < 0:
@@ -426,35 +496,8 @@ def write_parameters(path, parameters, notes):
         fail(f"{path.name}: {error}")
 
 
-def copy_lag(env, folder, nominal, transistor, conveyors, laws, osdi, target_db):
-    """q_c whose model HD2 meets the transistors' at the nominal code, by two secant steps on tries of the tone."""
-    ib = conveyors["nominal"]["ib"]
-    tried = []
-    tau_c = 0.0
-    for index in range(COPY_LAG_TRIES):
-        parameters, notes = fit(env, nominal, transistor, conveyors, laws, tau_c * ib)
-        path = folder / f"model_params_try{index}.inc"
-        write_parameters(path, parameters, notes)
-        model_filter(env, folder, {"nominal": nominal}, osdi, path, f"try{index}")
-        hd2, _ = harmonics(folder, f"try{index}")
-        say(f"copy lag {1e9 * tau_c:.4g} ns at the nominal code gives HD2 {hd2:.2f} dBc")
-        tried.append((tau_c, hd2))
-        if index == 0:
-            tau_c = TRIAL_COPY_LAG
-            continue
-        try:
-            tau_c = model.copy_lag_for(target_db, tried[-2:])
-        except ValueError as error:
-            fail(f"copy lag fit: {error}")
-    say(f"copy lag {1e9 * tau_c:.4g} ns meets the transistors' HD2 of {target_db:.2f} dBc")
-    return tau_c * ib
-
-
-def main():
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-
-    # Find the nominal code and take the transistor filter
+def measure_bench(env, folder):
+    """Every transistor run of the bench: the filter at three codes, the conveyors and the bare conveyor."""
     nominal, transistor = transistor_filter(env, folder)
     codes = {"code0": 0, "nominal": nominal, "code15": 15}
     say(f"nominal code {nominal}")
@@ -467,18 +510,62 @@ def main():
             f"{figures['alpha_phase_deg']:.3f} deg, {figures['core_phase_deg']:.3f} deg against the x core, "
             f"Rx {figures['rx'] / 1e3:.4g} kohm ({figures['rx_error_pct']:+.2f}% against VT/2IB)")
     ib_values = sorted(figures["ib"] for figures in conveyors.values())
-    laws = pin_laws(env, folder, (ib_values[0], ib_values[-1]), conveyors["nominal"])
+    laws, limits = bare_conveyor(env, folder, (ib_values[0], ib_values[-1]), conveyors["nominal"])
+    measured = {"corner": env["SIGNOFF_CORNER"], "vdd": float(env["SIGNOFF_VDD"]),
+                "temp": float(env["SIGNOFF_TEMP"]), "nominal": nominal, "codes": codes,
+                "f0": {name: transistor[name].f0 for name in codes}, "conveyors": conveyors, "laws": laws,
+                "limits": limits}
+    return measured, transistor
 
-    # Fit the copy lag to the transistors' HD2, then write the parameters
-    osdi = compile_model(folder)
-    hd2_transistor, hd3_transistor = harmonics(folder, "transistor")
-    q_c = copy_lag(env, folder, nominal, transistor, conveyors, laws, osdi, hd2_transistor)
-    parameters, notes = fit(env, nominal, transistor, conveyors, laws, q_c)
+
+def refit(argv):
+    """Write a parameter file from an earlier bench run's measurements with another copy lag."""
+    parser = argparse.ArgumentParser(prog="benches/model.py refit", description=refit.__doc__)
+    parser.add_argument("run", type=Path, help="the bench's run folder, which holds " + MEASURED)
+    parser.add_argument("--q-c", type=float, required=True, help="q_c in C, with tau_c 0")
+    parser.add_argument("--out", type=Path, required=True, help="parameter file to write")
+    args = parser.parse_args(argv)
+    try:
+        measured = json.loads((args.run / MEASURED).read_text())
+    except (OSError, ValueError) as error:
+        fail(f"{args.run / MEASURED} cannot be read ({error})")
+    if not (math.isfinite(args.q_c) and args.q_c >= 0):
+        fail(f"q_c must be a finite number at least 0, not {args.q_c!r}")
+    measured["copy_lag_source"] = f"the copy lag q_c = {args.q_c:.6g} C set by benches/model.py refit"
+    try:
+        parameters, notes = fit(measured, 0.0, args.q_c)
+    except (KeyError, TypeError, ValueError) as error:
+        fail(f"{args.run / MEASURED}: {error}")
+    write_parameters(args.out, parameters, notes)
+    ib = measured["conveyors"]["nominal"]["ib"]
+    say(f"wrote {args.out}: tau_c {1e9 * args.q_c / ib:.4g} ns and tau_p + q_p/IB "
+        f"{1e9 * (parameters['tau_p'] + parameters['q_p'] / ib):.4g} ns at the nominal code")
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+
+    # Take the transistor filter and conveyors
+    measured, transistor = measure_bench(env, folder)
+    codes = measured["codes"]
+    conveyors = measured["conveyors"]
+    nominal = measured["nominal"]
+
+    # Fit the model with the committed copy lag, and keep the measurements for make model's fit of that lag
+    tau_c, q_c = committed_copy_lag()
+    measured["copy_lag_source"] = "the committed default of model/cccfa_model.spice, which make model fits"
+    try:
+        parameters, notes = fit(measured, tau_c, q_c)
+    except ValueError as error:
+        fail(str(error))
+    (folder / MEASURED).write_text(json.dumps(measured, indent=1) + "\n")
     write_parameters(folder / "model_params.inc", parameters, notes)
     for note in notes[2:]:
         say(note)
 
     # Check the model conveyor against the transistor one at the nominal code
+    osdi = compile_model(folder)
     device = {"label": "model", "subcircuit": "cccfa_model",
               "includes": [ROOT / "model" / "cccfa_model.spice", folder / "model_params.inc"],
               "preload": f".control\npre_osdi {osdi}\n.endc"}
@@ -520,7 +607,7 @@ def main():
     emit("beta_phase_model_deg", check["beta_phase_deg"])
     emit("tau_y_ns", 1e9 * (parameters["tau_y"] + parameters["q_y"] / middle["ib"]))
     emit("kloop", parameters["kloop"])
-    emit("tau_c_ns", 1e9 * parameters["q_c"] / middle["ib"])
+    emit("tau_c_ns", 1e9 * (parameters["tau_c"] + parameters["q_c"] / middle["ib"]))
     emit("tau_x_ns", 1e9 * (parameters["tau_x"] + parameters["q_x"] / middle["ib"]))
     emit("cx_model_ff", 1e15 * check["cx"])
     emit("beta", middle["beta"])
@@ -534,13 +621,16 @@ def main():
     emit("cx_ff", 1e15 * middle["cx"])
     emit("cz_ff", 1e15 * middle["cz"])
     emit("cw_ff", 1e15 * middle["cw"])
-
-    # Take the harmonics of the 20 mVpp tone at the nominal code
-    for label in ("model", "transistor"):
-        hd2, hd3 = harmonics(folder, label)
-        emit(f"hd2_{label}_db", hd2)
-        emit(f"hd3_{label}_db", hd3)
+    emit("isource_ua", 1e6 * parameters["isource"])
+    emit("ksink", parameters["ksink"])
+    emit("ztop_v", parameters["ztop"])
+    emit("zbottom_v", parameters["zbottom"])
+    emit("wtop_v", parameters["wtop"])
+    emit("wbottom_v", parameters["wbottom"])
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:2] == ["refit"]:
+        refit(sys.argv[2:])
+    else:
+        main()

@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import csv
+import json
 import math
 import os
 import re
@@ -19,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from elltune import measure  # noqa: E402
+from elltune.model import copy_lag_for  # noqa: E402
 from elltune.spicedata import read_wrdata  # noqa: E402
 
 CODES = 16
@@ -36,12 +38,17 @@ PERIODS = 200
 STEP = 2e-9
 HARMONICS = 7
 JOBS = 2
-PARTS = ("parameters", "compile", "grid", "spot", "spectra", "two_tone")
+PARTS = ("parameters", "compile", "copy_lag", "grid", "spot", "spectra", "two_tone")
 BENCH_PAIRS = (("Q at the nominal code", "q_model", "q_transistor"),
-               ("Peak gain at the nominal code (dB)", "gain_model_db", "gain_transistor_db"),
-               ("HD2 at 20 mVpp, 20 periods (dBc)", "hd2_model_db", "hd2_transistor_db"),
-               ("HD3 at 20 mVpp, 20 periods (dBc)", "hd3_model_db", "hd3_transistor_db"))
-POOLED = ("grid", "spot", "spectra", "two_tone")
+               ("Peak gain at the nominal code (dB)", "gain_model_db", "gain_transistor_db"))
+POOLED = ("copy_lag", "grid", "spot", "spectra", "two_tone")
+
+# 20 mVpp at 5 MHz from t = 0 as the thd bench takes it, with 2 ns steps forced from 3 us and 20 periods kept
+SHORT_TONE = ["Vsig src cm dc 0 ac 1 sin(0 10m 5meg 0)", "Vtick tick 0 pwl(0 0 3u 0 3.001u 1m 3.002u 0 r=3u)",
+              "Rtick tick 0 1k"]
+SHORT_TRAN = "tran 2n 8u 4u 20n"
+TRIAL_SHARE = 0.75
+TRIAL_COPY_LAG = 10e-9
 LOAD = {"start": math.nan, "end": math.nan}
 
 CONFIG = "signoff/elltune.toml"
@@ -49,7 +56,6 @@ BUILD = ROOT / "build/model"
 BENCH_RUN = ROOT / "build/model_tt"
 RECORDS = ROOT / "doc/records"
 DOCUMENT = ROOT / "doc/model_records.rst"
-SIGNOFF_THD = ROOT / "build/signoff/elltune/spec/thd/tt"
 PLOT_F0 = ROOT / "doc/model_f0_codes.png"
 PLOT_DISTORTION = ROOT / "doc/model_distortion.png"
 PLOT_TWO_TONE = ROOT / "doc/model_two_tone.png"
@@ -460,24 +466,70 @@ def read_grid(folder, temperature, supply):
     return points
 
 
-def transistor_thd():
-    """THD, HD2 and HD3 at 20 mVpp from the sign-off's thd record at tt, or the reason there is none."""
-    log = SIGNOFF_THD / "post.log"
-    if not SIGNOFF_THD.is_dir():
-        return None, f"not run: there is no sign-off thd run folder ({relative(SIGNOFF_THD)})"
-    figures = printed_figures(log) if log.is_file() else {}
-    if not {"thd_db", "hd2_db", "hd3_db"} <= set(figures):
-        return None, (f"the sign-off's thd run folder ({relative(SIGNOFF_THD)}) holds no THD figure in its "
-                      "post.log")
-    source = relative(SIGNOFF_THD)
-    report = SIGNOFF_THD.parents[2] / "report.json"
+def short_tone_harmonics(folder):
+    """THD, HD2 and HD3 in dBc over the last 20 periods of a short tone record."""
+    data = read_wrdata(folder / "tone.txt")
+    out = data["v(out)"] - data["v(cm)"]
+    return {"thd_db": measure.thd_db(data["time"], out, TONE),
+            "hd2_db": measure.harmonic_db(data["time"], out, TONE, 2),
+            "hd3_db": measure.harmonic_db(data["time"], out, TONE, 3)}
+
+
+def short_tone_body():
+    return SHORT_TONE + [".control", "set wr_singlescale", "set wr_vecnames", "save v(out) v(cm)", SHORT_TRAN,
+                         "wrdata tone.txt v(out) v(cm)", ".endc"]
+
+
+def transistor_tone(bench_folder, nominal):
+    """The transistor filter's 20 mVpp tone at the nominal code, from the bench run's header and extracted core."""
+    folder = BUILD / "copy_lag" / "transistor"
+    lines = [f"* Elltune transistor filter, 20 mVpp at code {nominal}",
+             f".include {bench_folder / 'header.spice'}",
+             f".include {bench_folder / 'cells.spice'}"]
+    lines += [f".include {ROOT / 'spice' / name}" for name in ("ptat_bias.spice", "tune_dac.spice", "vcm_ref.spice",
+                                                               "elltune.spice")]
+    lines += [f".include {ROOT / 'benches/fixture.inc'}", f".param code={nominal}", "Vdd vdd 0 dc {vdd}"]
+    seconds = ngspice_job(folder, "\n".join(lines + short_tone_body() + [".end", ""]), ["tone.txt"])
+    return short_tone_harmonics(folder), seconds
+
+
+def model_tone(setup, nominal, bench_folder, q_c, name):
+    """The model filter's 20 mVpp tone with the bench's parameters refitted to the copy lag q_c."""
+    header, _, filter_netlist = setup
+    folder = BUILD / "copy_lag" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = folder / "model_params.inc"
+    command = [sys.executable, "benches/model.py", "refit", str(bench_folder), "--q-c", repr(q_c), "--out",
+               str(parameters)]
+    if run_logged(command, folder / "refit.log") != 0:
+        raise RuntimeError(f"{' '.join(command)} failed (see {relative(folder / 'refit.log')})")
+    deck = model_deck(f"Elltune model filter, 20 mVpp at code {nominal}, {name}", header, parameters,
+                      filter_netlist, nominal, short_tone_body())
+    seconds = ngspice_job(folder, deck, ["tone.txt"])
+    return short_tone_harmonics(folder), seconds
+
+
+def copy_lag_fit(setup, nominal, bench_folder, ib, committed, transistor_future):
+    """Fit q_c to the transistors' HD2 by a secant on two model tones, then take a third tone at the fit."""
+    tried, seconds = [], 0.0
+    first = committed if committed > 0 else TRIAL_COPY_LAG * ib
+    for name, q_c in (("committed" if committed > 0 else "trial", first), ("trial", TRIAL_SHARE * first)):
+        figures, spent = model_tone(setup, nominal, bench_folder, q_c, f"{name}_{len(tried)}")
+        print(f"model_records: copy lag {1e9 * q_c / ib:.4g} ns gives HD2 {figures['hd2_db']:.2f} dBc")
+        tried.append((q_c, figures))
+        seconds += spent
+
+    # Wait for the transistors' tone, which the pool started before this job
     try:
-        sys.path.insert(0, str(ROOT / "benches"))
-        from make_datasheet import DatasheetError, identify_run
-        source += f", {identify_run(report)['text']}"
-    except (DatasheetError, ImportError) as error:
-        source += f" (its run cannot be named: {error})"
-    return figures, source
+        target, _ = transistor_future.result()
+    except (RuntimeError, ValueError, KeyError):
+        raise RuntimeError("not fitted, because the transistors' tone failed") from None
+    fitted = copy_lag_for(target["hd2_db"], [(q_c, figures["hd2_db"]) for q_c, figures in tried])
+    figures, spent = model_tone(setup, nominal, bench_folder, fitted, "fitted")
+    print(f"model_records: copy lag {1e9 * fitted / ib:.4g} ns gives HD2 {figures['hd2_db']:.2f} dBc against the "
+          f"transistors' {target['hd2_db']:.2f}")
+    return {"committed": committed, "ib": ib, "tried": tried, "fitted": fitted, "fitted_figures": figures,
+            "transistor": target}, seconds + spent
 
 
 # Records
@@ -633,6 +685,24 @@ def spot_drift(spot, grid):
     return min(transistor_drift), max(transistor_drift), min(model_drift), max(model_drift)
 
 
+def copy_lag_rows(fit):
+    """Rows of the copy lag table: the transistors, each model tone and the fit, in the order they ran."""
+    rows = []
+    if "transistor" in fit:
+        figures = fit["transistor"]
+        rows.append(["transistors", "", "", f"{figures['thd_db']:.2f}", f"{figures['hd2_db']:.2f}",
+                     f"{figures['hd3_db']:.2f}"])
+    model = fit.get("model")
+    if model:
+        named = [("committed" if q_c == model["committed"] else "trial", q_c, figures)
+                 for q_c, figures in model["tried"]]
+        named.append(("fitted", model["fitted"], model["fitted_figures"]))
+        for name, q_c, figures in named:
+            rows.append([f"model, {name}", f"{1e9 * q_c / model['ib']:.3f}", f"{q_c:.5g}",
+                         f"{figures['thd_db']:.2f}", f"{figures['hd2_db']:.2f}", f"{figures['hd3_db']:.2f}"])
+    return rows
+
+
 def write_records(results, parts, commit, changed, total, nominal, parameters_path):
     run_name = f"commit {commit}" + (f" with uncommitted changes in {', '.join(changed)}" if changed else "")
     comments = [GENERATED, f"Run: {run_name}", "Command: " + launcher().strip(",").replace("``", "")]
@@ -677,6 +747,11 @@ def write_records(results, parts, commit, changed, total, nominal, parameters_pa
               ["code", "temp_c", "vdd_v", "f0_transistor_mhz", "q_transistor", "gain_transistor_db", "f0_model_mhz",
                "q_model", "gain_model_db", "f0_diff_pct"], spot_rows)
 
+    # Write the copy lag fit
+    copy_rows = copy_lag_rows(results["copy_lag"])
+    write_csv(RECORDS / "model_copy_lag.csv", comments + nominal_line,
+              ["filter", "copy_lag_ns", "q_c", "thd_db", "hd2_db", "hd3_db"], copy_rows)
+
     # Write the spectra
     spectra = sorted(results["spectra"], key=lambda entry: entry[0])
     thd_rows = [[amplitude, f"{h.thd_db:.2f}", f"{h.hd2_db:.2f}", f"{h.hd3_db:.2f}", h.periods, f"{short:.2f}"]
@@ -699,12 +774,12 @@ def write_records(results, parts, commit, changed, total, nominal, parameters_pa
         plot_distortion([(a, h.thd_db, h.hd2_db, h.hd3_db) for a, h, _ in spectra], PLOT_DISTORTION)
 
     write_document(results, parts, run_name, total, nominal, parameters_path, spreads, spot_rows, thd_rows,
-                   tone_rows)
+                   tone_rows, copy_rows)
     print(f"model_records: wrote {relative(DOCUMENT)} and the tables in {relative(RECORDS)}")
 
 
 def write_document(results, parts, run_name, total, nominal, parameters_path, spreads, spot_rows, thd_rows,
-                   tone_rows):
+                   tone_rows, copy_rows):
     parameters, parameter_comments = results["parameters"]
     bench = results["bench"]
     lines = [
@@ -726,18 +801,19 @@ def write_document(results, parts, run_name, total, nominal, parameters_path, sp
         "10 kohm",
         "load) at the tt process. These records are too long for the transistor sign-off: the 16 codes over "
         "temperature",
-        "and supply, and spectra of 200 periods.",
+        "and supply, the tones that fit the copy lag, and spectra of 200 periods.",
         "",
         "You make them with ``make model``. It runs the model bench at tt, compiles the model with OpenVAF into "
         "build/model,",
-        "runs the transistor filter at every code and three temperatures for comparison, and runs the model filter "
-        "decks",
-        "two at a time, each ngspice single-threaded. Every model filter deck includes the sign-off's tt header from the model bench "
-        "run (kit",
-        "models, options and seed) and the parameters that the bench wrote. The target writes the tables in "
-        "doc/records/",
-        "(model_*.csv), the plots and this page. A part that fails is written down here, and the target then "
-        "exits non-zero.",
+        "runs the transistor filter at every code and three temperatures and at one 20 mVpp tone for comparison, "
+        "and runs",
+        "the model filter decks two at a time, each ngspice single-threaded. Every model filter deck includes the "
+        "sign-off's",
+        "tt header from the model bench run (kit models, options and seed) and the parameters that the bench "
+        "wrote. The",
+        "target writes the tables in doc/records/ (model_*.csv), the plots and this page. A part that fails is "
+        "written",
+        "down here, and the target then exits non-zero.",
         "",
         "Run",
         "---",
@@ -745,9 +821,9 @@ def write_document(results, parts, run_name, total, nominal, parameters_path, sp
         f"These records come from {run_name}. {launcher()} took {format_seconds(total)} of wall time",
         f"on a machine of {os.cpu_count()} cores that other work shared (load average {LOAD['start']:.1f} at the "
         f"start and {LOAD['end']:.1f} at the end).",
-        "The grid, spot check and spectra runs share the two cores, so the table gives for each of them the "
-        "summed time of its",
-        "own runs.",
+        "The copy lag, grid, spot check and spectra runs share the two cores, so the table gives for each of them "
+        "the summed",
+        "time of its own runs.",
         "",
     ]
     lines += rst_table(["Part", "Status", "Time", "Detail"], [
@@ -851,6 +927,31 @@ def write_document(results, parts, run_name, total, nominal, parameters_path, sp
     else:
         lines += [f"The spot checks were not completed: {parts['spot'].detail}", ""]
 
+    # Give the copy lag fit
+    lines += ["Copy lag", "--------", ""]
+    fit = results["copy_lag"].get("model")
+    if copy_rows:
+        lines += [
+            "The model bench takes the copy lag tau_c + q_c/IB from the committed default set in "
+            "model/cccfa_model.spice.",
+            f"This run fits it again at code {nominal}. The transistor filter (extracted core) and the model filter "
+            "each take a",
+            "20 mVpp tone at 5 MHz as the sign-off's thd bench takes it, 8 us from t = 0 with the last 20 periods "
+            "kept. q_c follows",
+            "from a secant on the linear HD2 through two model tones, with tau_p fitted again to the lag of alpha "
+            "for each",
+            "q_c (``python3 benches/model.py refit``), and a third model tone checks the fit. The copy lag is given "
+            "at the",
+            "nominal IB.", ""]
+        lines += rst_table(["Filter", "Copy lag (ns)", "q_c (C)", "THD (dBc)", "HD2 (dBc)", "HD3 (dBc)"], copy_rows)
+    if fit:
+        change = (f", {percent(100 * (fit['fitted'] / fit['committed'] - 1))}% from the committed "
+                  f"{fit['committed']:.4g} C" if fit["committed"] > 0 else ", where the committed set has none")
+        lines += [f"The fit gives q_c = {fit['fitted']:.4g} C ({1e9 * fit['fitted'] / fit['ib']:.2f} ns at "
+                  f"IB = {1e6 * fit['ib']:.4g} uA){change}.", ""]
+    if parts["copy_lag"].status != "done":
+        lines += [f"The copy lag fit was not completed: {parts['copy_lag'].detail}", ""]
+
     # Give the distortion
     lines += ["Distortion", "----------", ""]
     if thd_rows:
@@ -870,13 +971,13 @@ def write_document(results, parts, run_name, total, nominal, parameters_path, sp
             lines += [f"- {key} mVpp: {reason}" for key, reason in sorted(lost)] + [""]
     else:
         lines += [f"The spectra were not completed: {parts['spectra'].detail}", ""]
-    figures, source = transistor_thd()
+    figures = results["copy_lag"].get("transistor")
     if figures:
-        lines += [f"The transistors give THD {figures['thd_db']:.1f} dBc, HD2 {figures['hd2_db']:.1f} dBc and HD3 "
-                  f"{figures['hd3_db']:.1f} dBc at 20 mVpp over 20 periods at tt,",
-                  f"at their own code nearest 5 MHz, in the sign-off's thd record ({source}).", ""]
+        lines += [f"The transistor filter gives THD {figures['thd_db']:.1f} dBc, HD2 {figures['hd2_db']:.1f} dBc "
+                  f"and HD3 {figures['hd3_db']:.1f} dBc at 20 mVpp over 20 periods at the same",
+                  "code (Copy lag, above).", ""]
     else:
-        lines += [f"The transistors' THD at 20 mVpp is not given here: {source}.", ""]
+        lines += [f"The transistors' THD at 20 mVpp is not given here: {parts['copy_lag'].detail}", ""]
 
     # Give the two-tone products
     lines += ["Two tones", "---------", ""]
@@ -918,12 +1019,14 @@ def write_document(results, parts, run_name, total, nominal, parameters_path, sp
             "from VT/2IB at tt in the model bench. The grid therefore",
             "shows the drift of IB and of the capacitors, not the conveyors' own departure from VT/2IB over code and "
             "temperature.", ""]
-    if "hd2_model_db" in bench and "hd2_transistor_db" in bench:
-        gap = bench["hd2_transistor_db"] - bench["hd2_model_db"]
+    transistor = results["copy_lag"].get("transistor")
+    committed = [figures for q_c, figures in fit["tried"] if q_c == fit["committed"]] if fit else []
+    if transistor and committed:
+        gap = transistor["hd2_db"] - committed[0]["hd2_db"]
         if abs(gap) > 3:
             lines += [
-                f"At 20 mVpp the model bench gives HD2 {bench['hd2_model_db']:.1f} dBc on the model filter and "
-                f"{bench['hd2_transistor_db']:.1f} dBc on the transistors,",
+                f"At 20 mVpp the model with the committed copy lag gives HD2 {committed[0]['hd2_db']:.1f} dBc and "
+                f"the transistors {transistor['hd2_db']:.1f} dBc,",
                 f"{abs(gap):.1f} dB {'more' if gap > 0 else 'less'}. The spectra above are the model's own "
                 "and do not predict the transistors' distortion.", ""]
     DOCUMENT.write_text("\n".join(lines).rstrip() + "\n")
@@ -973,6 +1076,18 @@ def plan_jobs(setup, nominal):
     return jobs
 
 
+def read_nominal_bias(bench_folder):
+    """IB at the nominal code, from the measurements that the model bench kept."""
+    path = bench_folder / "model_measured.json"
+    try:
+        ib = float(json.loads(path.read_text())["conveyors"]["nominal"]["ib"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{relative(path)} gives no IB at the nominal code ({error})") from None
+    if not ib > 0:
+        raise ValueError(f"{relative(path)} gives IB {ib!r} at the nominal code")
+    return ib
+
+
 def collect(kind, key, folder, results):
     if kind == "grid":
         results["grid"] += read_grid(folder, *key)
@@ -1000,7 +1115,7 @@ def main(argv=None):
     commit, changed = work_tree()
     parts = {name: Part(name) for name in PARTS}
     results = {"grid": [], "spot": {}, "spectra": [], "two_tone": None, "bench": {}, "parameters": ({}, []),
-               "spot_command": "", "failed": []}
+               "spot_command": "", "failed": [], "copy_lag": {}}
 
     errors = {name: [] for name in POOLED}
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -1041,13 +1156,28 @@ def main(argv=None):
         nominal = int(nominal) if nominal is not None else None
         ready = parts["parameters"].status == "done" and parts["compile"].status == "done"
         jobs = plan_jobs((header, parameters, filter_netlist), nominal) if ready else []
-        for name in ("grid", "spectra", "two_tone"):
+        for name in ("copy_lag", "grid", "spectra", "two_tone"):
             if not ready:
                 parts[name].finish("failed", "not run, because the model has no parameters or did not compile")
             elif nominal is None and name != "grid":
                 parts[name].finish("failed", "not run, because the model bench printed no nominal_code")
             else:
                 parts[name].start()
+
+        # Fit the copy lag to the transistors' tone, which starts first because the fit waits for it
+        if parts["copy_lag"].status == "running":
+            bench_folder = parameters.parent
+            try:
+                ib = read_nominal_bias(bench_folder)
+                committed = results["parameters"][0]["tau_c"] * ib + results["parameters"][0]["q_c"]
+            except (KeyError, ValueError) as error:
+                parts["copy_lag"].finish("failed", str(error))
+            else:
+                tone = pool.submit(transistor_tone, bench_folder, nominal)
+                futures[tone] = ("copy_lag", "transistor", BUILD / "copy_lag")
+                fit = pool.submit(copy_lag_fit, (header, parameters, filter_netlist), nominal, bench_folder, ib,
+                                  committed, tone)
+                futures[fit] = ("copy_lag", "model", BUILD / "copy_lag")
 
         # Run them two at a time, the longest first
         futures.update({pool.submit(ngspice_job, folder, deck, outputs): (kind, key, folder)
@@ -1060,6 +1190,8 @@ def main(argv=None):
                 outcome = future.result()
                 if kind == "spot":
                     results["spot"], seconds, results["spot_command"] = outcome
+                elif kind == "copy_lag":
+                    results["copy_lag"][key], seconds = outcome
                 else:
                     seconds = outcome
                     collect(kind, key, folder, results)

@@ -485,3 +485,23 @@ Fix, in three steps on the same bench:
    and HD3 within 1.4 dB. The copy lag raises the model's alpha at f0 to the transistors' 1.512 at tt, and f0 reads
    +0.9 to +2.3% at tt, +0.8 to +2.3% at slow_cold and +0.9 to +2.6% at fast_hot. The rest comes from the droop of
    beta (1.0%) and gamma (0.3%) at f0, which a one-pole lag does not carry.
+
+The model filter ran away at 200 mVpp in ``make model`` (tt, code 5). The model's z and w had no swing limit, and
+its x halves were bounded only by the rounding of their exponent near e^8. By 0.68 us CFA1's z was driven to
+-4.3 V, below vss, where the core's z stops at 0.14 V, and w followed below the core's floor of 0.815 V. CFA2's x
+halves then grew to milliamps and the filter swung to 4e7 V until the time step collapsed. DC sweeps of the
+extracted conveyor at tt gave the core's own limits: the sink half saturates near 34 IB, the source half's z
+current stops at 200 to 203 uA whatever the code, z holds its current from 0.14 V to y + 1.2 V, and w stays
+between 0.815 V and y + 0.46 V. Fix: the model bench measures these limits at each corner, and the model caps each
+x half with a softplus ceiling, scales each z half with a tanh step at the ends of the z range and holds w inside
+its range with softplus corners, the tops riding on y. With the same parameters, f0, Q and peak gain move by under
+1 ppm and the 20 mVpp harmonics by under 1e-4 dB, and the 200 mVpp tone now completes. The transistor filter
+itself stops with "Timestep too small" at 2.70 us at 200 mVpp, so that point has no transistor figure.
+
+The model bench took about 10.6 minutes of one core at each corner (commit 8a98982), most of it in tone
+transients: the transistor filter's 8 us tone, three model tones for the copy-lag secant and the model's own tone,
+all for HD2 and HD3 figures that no row judges. Fix: the bench takes the committed copy lag of the model
+(model/cccfa_model.spice) and keeps its measurements so that ``make model`` can fit the copy lag again, and the
+tones moved to ``make model``. The conveyor decks run no separate operating point. The bench now takes 146, 239 and
+147 s of one core at tt, slow_cold and fast_hot, and model_f0, model_alpha and model_q are met at every corner.
+The copy lag that ``make model`` fits lies 1.7% below the committed one.

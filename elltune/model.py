@@ -15,8 +15,11 @@ ZERO_CELSIUS = 273.15
 DEEPEST_MIRROR_LAG = math.atan(math.sqrt(0.5)) - math.atan(math.sqrt(2))
 
 PARAMETERS = ("alpha", "kloop", "beta", "gamma", "tau_c", "q_c", "tau_p", "q_p", "tau_y", "q_y", "tau_x",
-              "q_x", "vx0", "rz", "rw",
-              "vw0", "cx", "cz", "cw", "vib", "rib", "via", "ria", "idd")
+              "q_x", "vx0", "rz", "rw", "vw0", "cx", "cz", "cw", "vib", "rib", "via", "ria", "idd", "isource",
+              "ksink", "ztop", "zbottom", "wtop", "wbottom")
+
+# A port's current has left its range where it moves this far from its value at the operating point
+RANGE_TOLERANCE = 0.02
 
 
 def _number(value, name):
@@ -225,6 +228,47 @@ def copy_lag_for(target_db, tried):
     if tau < 0:
         raise ValueError(f"HD2 of {target_db:.4g} dB needs a negative tau_c ({tau:.4g} s)")
     return tau
+
+
+def half_limits(z_current, alpha):
+    """Largest source and sink half currents, from the z current (into the pin) over a wide x sweep, over alpha."""
+    z_current = _samples(z_current, "z_current")
+    alpha = _positive(alpha, "alpha")
+    source = float(np.max(-z_current)) / alpha
+    sink = float(np.max(z_current)) / alpha
+    if source <= 0 or sink <= 0:
+        raise ValueError("the x sweep must drive the z current both ways to give the limit of each half")
+    return source, sink
+
+
+def range_edge(voltage, current, tolerance=RANGE_TOLERANCE):
+    """Last voltage of a sweep that starts at the operating point before the current leaves its range."""
+    voltage = _samples(voltage, "voltage")
+    current = _samples(current, "current")
+    if voltage.size != current.size:
+        raise ValueError(f"voltage has {voltage.size} points but current has {current.size}")
+    if voltage.size < 2:
+        raise ValueError("a range needs a sweep of at least two points")
+    if current[0] == 0:
+        raise ValueError("the current is zero at the operating point, so its range is undefined")
+    outside = np.nonzero(np.abs(current - current[0]) > _positive(tolerance, "tolerance") * abs(current[0]))[0]
+    if outside.size == 0:
+        return float(voltage[-1])
+    if outside[0] == 0:
+        raise ValueError("the current leaves its range at the first point")
+    return float(voltage[outside[0] - 1])
+
+
+def follower_range(z, w, low, high):
+    """Lowest and highest w while z stays within low to high."""
+    z = _samples(z, "z")
+    w = _samples(w, "w")
+    if z.size != w.size:
+        raise ValueError(f"z has {z.size} points but w has {w.size}")
+    inside = (z >= _number(low, "low")) & (z <= _number(high, "high"))
+    if not np.any(inside):
+        raise ValueError(f"no point of the sweep lies within {low:.4g} to {high:.4g} V")
+    return float(np.min(w[inside])), float(np.max(w[inside]))
 
 
 def offset(v_out, gain, v_in):

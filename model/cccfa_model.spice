@@ -29,6 +29,14 @@
 .param model_via=0.77017702
 .param model_ria=43991.395
 .param model_idd=0.0001028775
+* The limits below come from the model bench at tt, nominal code 5, on the working tree of commit 8a98982 with the
+* limits added, in the run of make model that Model records names.
+.param model_isource=0.00011380938
+.param model_ksink=17.056989
+.param model_ztop=1.2
+.param model_zbottom=0.13797
+.param model_wtop=0.45925353
+.param model_wbottom=0.81456432
 
 .subckt cccfa_model vdd vss y x z w ib ia
 ncfa vdd vss y x z w ib ia cccfa_model_va
@@ -37,5 +45,6 @@ ncfa vdd vss y x z w ib ia cccfa_model_va
 + tau_x={model_tau_x} q_x={model_q_x}
 + vx0={model_vx0} rz={model_rz} rw={model_rw} vw0={model_vw0}
 + cx={model_cx} cz={model_cz} cw={model_cw} vib={model_vib} rib={model_rib} via={model_via} ria={model_ria}
-+ idd={model_idd}
++ idd={model_idd} isource={model_isource} ksink={model_ksink} ztop={model_ztop} zbottom={model_zbottom}
++ wtop={model_wtop} wbottom={model_wbottom}
 .ends cccfa_model

@@ -247,14 +247,28 @@ def test_smallest_stable_cz_takes_the_largest_corner(order):
         datasheet.smallest_stable_cz([("tt", "1.41 nF")])
 
 
-def test_read_matching_of_the_project_record():
-    matching = datasheet.read_matching(ROOT / "doc/matching.rst")
-    assert matching["commit"] == "b7375c0"
+MATCHING_RECORD = ("Mismatch record\n===============\n\n30 mismatch samples at code 5 on commit 0123abc.\n\n"
+                   "Figures\n-------\n\n.. list-table::\n   :header-rows: 1\n\n   * - Figure\n     - Mean\n"
+                   "     - Sigma\n     - Lowest\n     - Highest\n   * - f0 (MHz)\n     - 4.797\n     - 6.58%\n"
+                   "     - 4.198\n     - 5.699\n   * - Peak gain (dB)\n     - 3.781\n     - 0.706 dB\n     - 2.560\n"
+                   "     - 5.277\n")
+
+
+def test_read_matching_of_a_record(tmp_path):
+    path = tmp_path / "matching.rst"
+    path.write_text(MATCHING_RECORD)
+    matching = datasheet.read_matching(path)
+    assert matching["commit"] == "0123abc"
     assert matching["samples"] == 30 and matching["code"] == 5
     sigma = {cells[0]: cells[2] for cells in matching["figures"]}
-    assert sigma["f0 (MHz)"] == "6.46%"
-    assert sigma["alpha"] == "2.59%"
-    assert sigma["Peak gain (dB)"] == "0.748 dB"
+    assert sigma["f0 (MHz)"] == "6.58%"
+    assert sigma["Peak gain (dB)"] == "0.706 dB"
+
+
+def test_read_matching_of_the_project_record():
+    matching = datasheet.read_matching(ROOT / "doc/matching.rst")
+    assert matching["samples"] == 30 and matching["code"] == 5
+    assert {cells[0] for cells in matching["figures"]} >= {"IB (uA)", "Rx (kohm)", "alpha", "f0 (MHz)", "Q"}
 
 
 def test_read_matching_refuses_a_garbled_record(tmp_path):

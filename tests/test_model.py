@@ -3,11 +3,13 @@
 import cmath
 import math
 
+import numpy as np
 import pytest
 
 from elltune.model import (PARAMETERS, admittance, alpha_shape, bias_law, copy_lag_for, core_ratio, error_pct,
-                           follower_lag, lag, line_fit, loop_bias, mirror_lag, mirror_lag_with_copy, node_capacitance, offset, output_resistance, parameter_lines,
-                           rx_error_pct, signed_worst, thermal_voltage)
+                           follower_lag, follower_range, half_limits, lag, line_fit, loop_bias, mirror_lag,
+                           mirror_lag_with_copy, node_capacitance, offset, output_resistance, parameter_lines,
+                           range_edge, rx_error_pct, signed_worst, thermal_voltage)
 
 F0 = 4.82e6
 OMEGA = 2 * math.pi * F0
@@ -279,7 +281,8 @@ def test_parameter_lines_hold_every_parameter():
     assert lines[:2] == ["* Written by a test", "* corner tt"]
     assert lines[2] == ".param model_alpha=1"
     assert len(lines) == 2 + len(PARAMETERS)
-    assert f".param model_idd={len(PARAMETERS)}" in lines
+    assert f".param model_idd={PARAMETERS.index('idd') + 1}" in lines
+    assert f".param model_wbottom={len(PARAMETERS)}" in lines
 
 
 def test_parameter_lines_keep_small_values():
@@ -400,3 +403,61 @@ def test_copy_lag_for_refuses_a_flat_or_falling_target():
         copy_lag_for(-60, [(0, -40), (10e-9, -30)])
     with pytest.raises(ValueError):
         copy_lag_for(-30, [(0, -40)])
+
+
+# Limits of the core
+
+def test_half_limits_of_each_side():
+    print("z currents of -200 uA and +70 uA at the sweep ends, alpha 1.5")
+    z_current = [-150e-6, -200e-6, -30e-6, 0.0, 30e-6, 70e-6, 69e-6]
+    source, sink = half_limits(z_current, 1.5)
+    assert source == pytest.approx(200e-6 / 1.5, rel=1e-12)
+    assert sink == pytest.approx(70e-6 / 1.5, rel=1e-12)
+    assert half_limits(z_current[::-1], 1.5) == (source, sink)
+
+
+@pytest.mark.parametrize("z_current, alpha", [([10e-6, 20e-6], 1.5), ([-10e-6, -20e-6], 1.5), ([], 1.5),
+                                              ([-1e-6, 1e-6], 0), ([-1e-6, float("nan")], 1.5)])
+def test_half_limits_refuse_one_sided_or_garbled_sweeps(z_current, alpha):
+    print(f"refusing z currents {z_current!r} at alpha {alpha!r}")
+    with pytest.raises(ValueError):
+        half_limits(z_current, alpha)
+
+
+def test_range_edge_on_a_rising_and_a_falling_sweep():
+    print("a 7.5 uA z current that holds to 2.43 V going up and to 0.14 V going down")
+    up = np.arange(1.23, 3.3, 0.01)
+    current = np.where(up <= 2.435, 7.5e-6 + 1e-9 * (up - 1.23), 80e-6)
+    assert range_edge(up, current) == pytest.approx(2.43, abs=1e-9)
+    down = np.arange(1.23, -0.005, -0.01)
+    current = np.where(down >= 0.135, -7.5e-6, -3e-6)
+    assert range_edge(down, current) == pytest.approx(0.14, abs=1e-9)
+
+
+def test_range_edge_keeps_the_sweep_end_when_the_current_holds():
+    print("a current that never leaves its range ends at the sweep end")
+    assert range_edge([1.2, 1.3, 1.4], [5e-6, 5.01e-6, 5.02e-6]) == 1.4
+
+
+@pytest.mark.parametrize("voltage, current, message", [([1.2, 1.3], [0.0, 1e-6], "zero"),
+                                                       ([1.2], [1e-6], "two points"),
+                                                       ([1.2, 1.3], [1e-6], "points"),
+                                                       ([1.2, 1.3], [1e-6, float("nan")], "NaN")])
+def test_range_edge_refuses_garbled_sweeps(voltage, current, message):
+    print(f"refusing a sweep of {voltage!r} and {current!r}")
+    with pytest.raises(ValueError, match=message):
+        range_edge(voltage, current)
+
+
+def test_follower_range_inside_the_z_range():
+    print("w follows z from 0.81 to 1.69 V, and points outside the z range do not count")
+    z = np.array([0.05, 0.5, 1.0, 1.5, 2.0, 2.6])
+    w = np.array([0.1, 0.81, 0.99, 1.49, 1.69, 2.3])
+    assert follower_range(z, w, 0.14, 2.43) == (pytest.approx(0.81), pytest.approx(1.69))
+    assert follower_range(z[::-1], w[::-1], 0.14, 2.43) == (pytest.approx(0.81), pytest.approx(1.69))
+
+
+def test_follower_range_refuses_an_empty_window():
+    print("refusing a z range that no point reaches")
+    with pytest.raises(ValueError, match="no point"):
+        follower_range([1.0, 1.1], [1.0, 1.1], 2.0, 2.5)

@@ -215,6 +215,35 @@ def test_printed_figures(tmp_path):
         records.printed_figures(tmp_path / "missing.log")
 
 
+def test_read_nominal_bias(tmp_path):
+    print("IB at the nominal code from the bench's kept measurements")
+    (tmp_path / "model_measured.json").write_text('{"conveyors": {"nominal": {"ib": 1.38e-6}}}')
+    assert records.read_nominal_bias(tmp_path) == pytest.approx(1.38e-6)
+
+
+@pytest.mark.parametrize("text", ['{"conveyors": {}}', '{"conveyors": {"nominal": {"ib": -1e-6}}}', "garbled"])
+def test_read_nominal_bias_refuses_garbled_files(tmp_path, text):
+    print(f"refusing {text!r}")
+    (tmp_path / "model_measured.json").write_text(text)
+    with pytest.raises(ValueError, match="nominal code"):
+        records.read_nominal_bias(tmp_path)
+    with pytest.raises(ValueError, match="nominal code"):
+        records.read_nominal_bias(tmp_path / "missing")
+
+
+def test_copy_lag_rows_name_each_tone():
+    print("the transistors first, then the committed, trial and fitted model tones, each lag in ns at IB")
+    figures = {"thd_db": -33.3, "hd2_db": -33.4, "hd3_db": -48.0}
+    fit = {"transistor": figures,
+           "model": {"committed": 2.2e-14, "ib": 1.1e-6, "tried": [(2.2e-14, figures), (1.65e-14, figures)],
+                     "fitted": 2.31e-14, "fitted_figures": figures}}
+    rows = records.copy_lag_rows(fit)
+    assert [row[0] for row in rows] == ["transistors", "model, committed", "model, trial", "model, fitted"]
+    assert rows[1][1] == "20.000" and rows[3][1] == "21.000"
+    assert rows[0][4] == "-33.40"
+    assert records.copy_lag_rows({}) == []
+
+
 def test_spot_point():
     assert records.spot_point("tt_code_5.0_temp_-20.0") == (5, -20.0)
     assert records.spot_point("tt_code_15.0_temp_85.0") == (15, 85.0)

@@ -90,9 +90,10 @@ on fast_hot alone.
 
 The Verilog-A model (model/cccfa.va, model/README.rst) keeps the core's class-AB loop with the x law
 4 kloop IB sinh(v/2VT), the copy and z-mirror lags and lags on y and x. The model bench (benches/model.py) measures
-one extracted conveyor in place of CFA2 at codes 0, nominal and 15, fits the copy lag to the transistor filter's
-HD2, writes the parameters into its run folder and compares the model filter, which benches/model_filter.py derives
-from spice/elltune.spice, with the transistor filter. The planted model fault (`tests/faults/model_fault.patch`)
+one extracted conveyor in place of CFA2 at codes 0, nominal and 15, with the swing limits of z, w and the x
+halves, takes the copy lag committed in model/cccfa_model.spice, writes the parameters into its run folder and
+compares the model filter, which benches/model_filter.py derives from spice/elltune.spice, with the transistor
+filter. `make model` fits the copy lag to the transistor filter's HD2 at 20 mVpp. The planted model fault (`tests/faults/model_fault.patch`)
 leaves one of the three pMOS z-mirror output units out of the schematic and the drawing. The core still passes DRC
 and LVS, alpha falls to 1.248, and model_alpha catches it at every corner (same CI run).
 
@@ -137,7 +138,8 @@ module, or with python3 if PYTHON_EXE is unset. To check another layout, run `$P
 The project needs `signoff`, the sign-off command installed on the machine, and ngspice with the IHP SG13G2 kit
 under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not met yet are listed, with
 their figures and reasons, in `signoff/pending`; CI prints that list. Python 3 with numpy, scipy and pytest runs the
-measurement scripts and tests, OpenVAF compiles the model, and `make model` also needs matplotlib for its plots.
+measurement scripts and tests, OpenVAF compiles the model, and matplotlib draws the plots of `make model` and
+`make datasheet`.
 
 ## Pins
 
