@@ -233,6 +233,39 @@ core rescaled and the core redrawn. The row stays in the pending list with the f
    the rest of the second order most likely comes from the sink half's own nonlinear poles at m and t, which these
    runs do not separate.
 
+5. Where the second order comes from, and what removes it (thd bench, ``signoff sim signoff/elltune.toml thd
+   --corner CORNER --samples 0`` on working copies of commit 635e01a, each with the core's schematic and every
+   inner net loaded by the extraction's summed wire capacitance from benches/lag_wires.inc). Loaded this way the
+   schematic core reads -33.34 dBc at tt (HD2 -33.49, HD3 -48.01, code 5), within 0.11 dB of the extracted core's
+   -33.44 dBc in the CI-style run of the same commit, so it stands in for the extraction. Parts of the conveyor
+   were then replaced by ideal current-controlled sources driven from a 0 V probe in Q1's collector:
+
+   - the copy of I1 into Qy1 and Q3 ideal: HD2 -41.93 dBc (code 6);
+   - the nMOS copy mirror ideal, fed from the pMOS copy as drawn: HD2 -38.02 dBc;
+   - the pMOS copy into nid ideal, the nMOS copy mirror as drawn: HD2 -35.59 dBc;
+   - the source half of z ideal (1.5 I1 into z, the pMOS output units on a fixed level): HD2 -33.80 dBc, with Q
+     down from 1.43 to 1.25;
+   - the copy and the source half both ideal: HD2 -42.44 dBc.
+
+   The measured cause is the late copy of I1: it carries 8.4 dB of HD2 at tt, about 4.5 dB of it in the nMOS copy
+   mirror on nid and 2.1 dB in the pMOS copy, while the two halves of z out of step carry under 0.5 dB. The
+   follower of attempt 4 with the wire loads reads HD2 -36.31 dBc at tt and -33.49 dBc at slow_cold (code 8), short
+   of the ideal nMOS copy because nid keeps its own wire and drain capacitance on the slow diode. The copy's pole
+   therefore needs more current as well. IB was raised 1.8 times by taking iref in five DAC units instead of
+   nine, with C1 and C2 scaled by 1.8 and the follower kept:
+
+   - C1/C2 as now: -40.51 / -37.82 / -42.56 dBc at tt (code 6) / slow_cold (code 9) / fast_hot (code 4), Q 1.22,
+     1.20 and 1.24, below the 1.41 that C1/C2 is trimmed to;
+   - C1 raised and C2 lowered by 1.156 for Q near 1.41: -41.10 dBc at tt (HD2 -41.38, Q 1.45) and -38.23 dBc at
+     slow_cold (HD2 -38.45, Q 1.42), 2.2 dB inside the limit on the loaded schematic;
+   - the same scale without the follower: -37.76 and -36.15 dBc at tt and slow_cold.
+
+   The scaled design is not yet a design. With the core's 100 kohm source degeneration unchanged, the codes bench
+   lost its operating point at slow_cold from code 13 (IB 3.04 uA at code 12), and at fast_hot IB flattened above
+   code 12 (5.26 to 5.63 uA for codes 12 to 15, with C1/C2 trimmed for Q), although the window there still read 3.38 to 8.26 MHz with steps
+   under 14.1%. Scaling needs the IB-line degeneration cut by 1.8, the DAC's offset and Ilsb cut again for the
+   1 kohm source, and the core redrawn with the follower, so it was not kept; the row stays in the pending list.
+
 The thd bench itself read about 0.2 dB high. It forced 2 ns steps from 4 us, where its kept window begins, so the
 output was still settling from the 20 ns solution during the first half microsecond of the window. With the
 harmonics taken out, the rest of the record stood at -30 dBc in the first period and -55 dBc in the last. A copy

@@ -220,8 +220,11 @@ Review of the revised plan
    * - G3
      - A real alpha has no phase, so the model's Q would read low.
      - model records wrong
-     - Open with the model.
-     - model bench (not built yet)
+     - The model lags the copy of I1 by tau_c + q_c/IB, fitted by ``make model`` to the transistors' HD2, and
+       fits the z-mirror lag tau_p + q_p/IB to the phase of alpha at the pins with that copy lag. Its Q lies
+       +1.24 to +2.57% from the transistors' at codes 0, nominal and 15 at every corner (CI-style run of commit
+       635e01a).
+     - model_q and model_f0 at every corner, Model records
    * - G4
      - Quads give sigma Rx near 5%, QZ/Q2 spreads alpha, and the one-against-eight PTAT pair spreads IB by 5%.
      - costs the f0 mismatch rows
@@ -255,7 +258,11 @@ K1 to K4. Rows still open are listed in the pending file.
        slow_cold and fast_hot, because the copy of I1 that Qy1 and Q3 carry is late.
      - fails the THD row at every corner
      - Open. The lags are measured: the copy is 17.5 degrees late at tt (11.3 of them in the nMOS copy mirror) and
-       the halves of z are 15 to 18 degrees apart (Distortion record). The core is not redesigned yet.
+       the halves of z are 15 to 18 degrees apart (Distortion record). With ideal parts in their place, the copy
+       carries 8.4 dB of HD2 at tt and the halves of z under 0.5 dB (Distortion record, "Ideal parts"). A follower
+       on the copy gates with IB, C1 and C2 raised 1.8 times reads -41.1 and -38.2 dBc at tt and slow_cold on the
+       schematic core with the extraction's wire loads (Design failures, "Distortion of the drawn core", item 5).
+       The core is not redesigned yet.
      - thd and thd_stretch at every corner, HD2 and HD3 printed, ``make lags``
    * - H2
      - Mismatch samples 4 and 6 at tt lost the operating point, so the q mismatch rows and offset_stretch gave no
@@ -306,8 +313,11 @@ K1 to K4. Rows still open are listed in the pending file.
    * - K2
      - A model that keeps I1 on time and lags only I2's path reads Q near 1.85.
      - model records wrong
-     - Open with the model.
-     - model bench (not built yet)
+     - The model lags the copy of I1 by tau_c + q_c/IB, fitted by ``make model`` to the transistors' HD2, and
+       fits the z-mirror lag tau_p + q_p/IB to the phase of alpha at the pins with that copy lag. Its Q lies
+       +1.24 to +2.57% from the transistors' at codes 0, nominal and 15 at every corner (CI-style run of commit
+       635e01a).
+     - model_q and model_f0 at every corner, Model records
    * - K3
      - The copy lag cannot be measured at the ports.
      - the copy lag cannot be measured at the ports
@@ -318,5 +328,8 @@ K1 to K4. Rows still open are listed in the pending file.
      - Scaling IB, C1 and C2 by k holds f0 only while the 1 kohm source is small against Rx2, so the window bounds
        k near 1.8.
      - bounds the IB scaling
-     - Open with H1. The tuning-window budget carries Rs, and K and Ilsb are re-cut with every k tried.
+     - Open with H1. At k = 1.8 with the DAC's offset and Ilsb as they are, the loaded schematic core still gave
+       3.38 to 8.26 MHz with steps under 14.1% at fast_hot, but IB flattened above code 12 there and slow_cold
+       lost its operating point from code 13, because the core's IB degeneration was not scaled (Design failures,
+       "Distortion of the drawn core", item 5). Offset and Ilsb are to be re-cut with the degeneration.
      - f0_lowest, f0_highest, code_step at every corner

@@ -12,7 +12,7 @@ Harmonics
 ---------
 
 The thd bench (20 mVpp at 5 MHz, 1 kohm source, 2 pF and 10 kohm load, extracted core) prints HD2 and HD3 beside
-THD. The figures below come from the CI-style run of commit c6b1777 (``bash .ci/run`` on a clean clone).
+THD. The figures below come from the CI-style run of commit 635e01a (``bash .ci/run`` on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -24,21 +24,21 @@ THD. The figures below come from the CI-style run of commit c6b1777 (``bash .ci/
      - HD3 (dBc)
    * - tt
      - 5
-     - -33.28
-     - -33.43
-     - -47.96
+     - -33.44
+     - -33.58
+     - -48.60
    * - slow_cold
      - 8
-     - -31.69
-     - -31.88
-     - -45.37
+     - -31.86
+     - -32.04
+     - -45.97
    * - fast_hot
      - 3
-     - -34.41
-     - -34.53
-     - -50.02
+     - -34.63
+     - -34.74
+     - -50.99
 
-HD3 is 14 dB under HD2 at every corner, so the x law is not the limit. The specification's limit is -36 dBc.
+HD3 is 14 to 16 dB under HD2 at every corner, so the x law is not the limit. The specification's limit is -36 dBc.
 
 Lags at 5 MHz
 -------------
@@ -123,3 +123,32 @@ Two variants were run on working copies of the bench outside the project, at tt 
 What is left after short copies is the pMOS z mirror's 6 degrees, which also sets the spread of the halves. A fix
 must therefore take the capacitance off nid (or drive the copy gates from a follower) and balance the pMOS lag
 of the source half against the sink half, not only shorten the copies.
+
+Ideal parts
+-----------
+
+Design failures, "Distortion of the drawn core", item 5, splits HD2 at tt by replacing parts of the schematic
+conveyor, loaded with the same wire capacitances, by ideal current-controlled sources (thd bench on working copies
+of commit 635e01a). The loaded schematic reads HD2 -33.49 dBc against the extracted core's -33.58.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ideal part
+     - HD2 at tt (dBc)
+   * - none
+     - -33.49
+   * - the whole copy of I1 into Qy1 and Q3
+     - -41.93
+   * - the nMOS copy mirror on nid
+     - -38.02
+   * - the pMOS copy into nid
+     - -35.59
+   * - the source half of z
+     - -33.80
+   * - the copy and the source half of z
+     - -42.44
+
+The copy's lag carries 8.4 dB of HD2, two thirds of it in the nMOS copy mirror; the halves of z out of step carry
+under 0.5 dB.
+

@@ -31,7 +31,7 @@ npn13G2, sg13_hv MOS, rppd and cap_cmim.
 ## Results
 
 Figures from the whole sign-off in a CI-style run (`bash .ci/run` with an empty HOME on a clean clone of commit
-029de0c). Both conveyors are the
+635e01a). Both conveyors are the
 extracted CC-CFA core (layout/cccfa.py, capacitance extracted by signoff); ptat_bias, tune_dac, vcm_ref, C1 and C2
 are simulated from their schematic netlists with estimated wire loads. signoff prints these as "on the schematic"
 because those three blocks have no layout, and the model rows as "configured", because the model bench is the
@@ -41,20 +41,20 @@ project's own command. Rows that are not met stand in `signoff/pending`.
 |---|---|---|---|---|---|
 | centre, f0 at the nominal code | 4.75 to 5.25 MHz | 4.821 (code 5) | | | met |
 | gain_typical, peak gain | 0 to 6 dB | 3.86 | | | met |
-| gain_design (design gain 3.85 dB) | within 0.1 dB | +0.008 | | | met |
-| gain_spread | within 0.9 dB | +0.008 | -0.28 | +0.32 | met |
+| gain_design (design gain 3.85 dB) | within 0.1 dB | +0.012 | | | met |
+| gain_spread | within 0.9 dB | +0.012 | -0.27 | +0.32 | met |
 | f0_lowest (code 0) | at most 3.5 MHz | 2.81 | 2.32 | 3.44 | met |
 | f0_highest (code 15) | at least 7 MHz | 8.52 | 7.08 | 10.32 | met |
 | code_step | at most 15% | 14.59 | 14.66 | 14.50 | met |
 | q_low, q_high | 1.1985 to 1.6215 | 1.378 to 1.403 | 1.363 to 1.384 | 1.406 to 1.434 | met |
 | q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | 1.307 to 1.568 | | | met |
 | f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.38 to +0.64 | -1.53 to +0.81 | -1.36 to +0.54 | met |
-| thd, 20 mVpp at 5 MHz | at most -36 dBc | -33.3 | -31.7 | -34.4 | pending |
-| thd_stretch | at most -42 dBc | -33.3 | -31.7 | -34.4 | stretch, missed |
-| HD2 and HD3 (printed, no own row) | | -33.4 and -48.0 | -31.9 and -45.4 | -34.5 and -50.0 | |
-| noise, 0.5 to 10 MHz | at most 200 uVrms | 162.8 | 139.5 | 190.9 | met |
-| supply_current, code 15 | at most 0.5 mA | 0.295 | | | met |
-| selectivity | at least 12 dB | 14.3 | 14.5 | 14.7 | met |
+| thd, 20 mVpp at 5 MHz | at most -36 dBc | -33.4 (code 5) | -31.9 (code 8) | -34.6 (code 3) | pending |
+| thd_stretch | at most -42 dBc | -33.4 | -31.9 | -34.6 | stretch, missed |
+| HD2 and HD3 (printed, no own row) | | -33.6 and -48.6 | -32.0 and -46.0 | -34.7 and -51.0 | |
+| noise, 0.5 to 10 MHz | at most 200 uVrms | 162.8 | 139.6 | 190.9 | met |
+| supply_current, code 15 | at most 0.5 mA | 0.302 | | | met |
+| selectivity | at least 12 dB | 14.3 | 14.6 | 14.7 | met |
 | step_settling | at most 2% | 0.08 | 0.07 | 0.09 | met |
 | cfa_overshoot | at most 15% | 0.00 | 0.00 | 0.00 | met |
 | startup_bias (after 1 ms ramp) | at least 0.1 uA | 2.57 | 1.97 | 3.41 | met |
@@ -63,13 +63,13 @@ project's own command. Rows that are not met stand in `signoff/pending`.
 | startup_bias_level (project) | within 5% of the operating point | 0.00 | -0.02 | 0.00 | met |
 | startup_output (project) | at most 10 mV | 1.02 | 1.32 | 0.66 | met |
 | vcm_isolation (project) | at most 1% | 0.81 | 0.87 | 0.75 | met |
-| npn_vce (project) | at most 1.5 V | 1.344 | 1.461 | 1.393 | met |
-| offset_stretch (30 samples) | mean and 3 sigma within 15 mV | -15.6 to +15.2 mV (mean and 3 sigma, all 30 samples) | | | stretch, missed |
-| f0_lowest_mismatch (project, 10 samples) | at most 3.5 MHz | | | 3.07 to 3.70, 9 outside | pending, out of reach |
-| f0_highest_mismatch (project, 10 samples) | at least 7 MHz | | 6.30 to 7.67, 1 outside | | pending, out of reach |
-| model_f0, worst of codes 0, nominal and 15 | within 3% | +2.30 | +2.26 | +2.55 | met |
+| npn_vce (project) | at most 1.5 V | 1.344 | 1.463 | 1.393 | met |
+| offset_stretch (30 samples) | mean and 3 sigma within 15 mV | -19.2 to +17.9 mV (mean and 3 sigma, all 30 samples) | | | stretch, missed |
+| f0_lowest_mismatch (project, 10 samples) | at most 3.5 MHz | | | 3.04 to 3.71, 7 outside | pending, out of reach |
+| f0_highest_mismatch (project, 10 samples) | at least 7 MHz | | 6.26 to 7.58, 1 outside | | pending, out of reach |
+| model_f0, worst of codes 0, nominal and 15 | within 3% | +2.30 | +2.38 | +2.32 | met |
 | model_alpha (project) | 1.425 to 1.575 | 1.499 | 1.499 | 1.500 | met |
-| model_q (project), worst of codes 0, nominal and 15 | within 5% | +1.66 | +1.22 | +2.62 | met |
+| model_q (project), worst of codes 0, nominal and 15 | within 5% | +1.66 | +1.24 | +2.57 | met |
 
 The core alone (`signoff run signoff/cccfa.toml`, same CI run) passes drc, lvs and pex, and its x-terminal law
 holds within 2.9 to 4.8% of VT/2IB at codes 0 and 15 at every corner. doc/matching.rst gives the spread of 30
@@ -195,32 +195,30 @@ stack budget (doc/stack_budget.rst) shows how the loop fits 3.0 V at -20 C.
 
 ## Bench CPU time
 
-Time of each bench run in the CI-style run of commit 029de0c, from the times its deck and log were written (the
-model bench from its run folder). Up to eight single-threaded ngspice runs shared the 8 cores, and a `make model`
-run with two more shared them for most of the spec check, so each figure lies above that run's CPU time. Every
-whole-filter bench simulates the extracted core. The whole run took 63.2 minutes of wall time, of which the spec
-check took 30.4, the three planted faults 24.1 and `make quiet-dummies` about 6. It ended SIGNOFF OPEN, with every
-failing item in the pending list, the three faults caught, the quiet-dummies run met, and 295 unit tests passed.
-The run misses the 30 minutes that CI aims at, mainly because each model bench takes about 10 minutes of one core
-and the model fault runs it again at three corners. `make typ` took 2 min 55 s on a fresh clone of commit c3f2ccf,
-with one ngspice run on one core.
+Time of each bench run in the CI-style run of commit 635e01a, from the times its deck and log were written (the
+model bench from its command log). Up to eight single-threaded ngspice runs shared the 8 cores and nothing else
+ran beside them. Every whole-filter bench simulates the extracted core. The whole run took 20 minutes of wall
+time, of which the spec check took 15.6 (937 s) and the three planted faults 3.6 (214 s). It ended SIGNOFF OPEN,
+with every failing item in the pending list, the three faults caught and 350 unit tests passed. `make typ` took
+4 min 9 s on a fresh clone of the same commit, with one ngspice run on one core while `make model` and four other
+thd runs shared the machine. `make tune CODE=9` ran on the same clone.
 
 | Bench | Median seconds a run | Runs in CI |
 |---|---|---|
-| codes | 307 | 3 corners and 10 mismatch samples, and 10 more in `make quiet-dummies` |
-| drift | 57 | 12 |
-| thd | 290 | 3 |
-| tran | 241 | 3 |
-| step | 148 | 3 |
-| cfa_step | 62 | 3 |
-| noise | 62 | 3 |
-| supply | 41 | 1 |
-| offset | 10 | 30 |
-| startup | 90 | 3, and 3 more for the planted start-up fault |
-| soa | 214 | 3 |
-| startup_fast | 116 | 3 |
-| edge | 40 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
-| model | about 870 | 3, and 3 more for the planted model fault |
+| codes | 129 | 3 corners and 10 mismatch samples, and 3 more for the planted layout fault (median 100) |
+| drift | 50 | 12 |
+| thd | 311 | 3 |
+| tran | 209 | 3 |
+| step | 154 | 3 |
+| cfa_step | 54 | 3 |
+| noise | 44 | 3 |
+| supply | 38 | 1 |
+| offset | 8 | 30 |
+| startup | 73 | 3, and 3 more for the planted start-up fault (median 54) |
+| soa | 170 | 3 |
+| startup_fast | 102 | 3 |
+| edge | 15 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
+| model | 142 | 3, and 3 more for the planted model fault |
 
 The transient benches start from the operating point, with their tones and steps near t = 0, and force 2 ns steps
 only in the window that they measure. The 1 ms supply ramps of startup and soa take 500 ns steps, under 2 mV of
