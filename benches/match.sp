@@ -20,8 +20,10 @@ Ix 0 x dc 0 ac 1
 RL w cm 10k
 
 .control
-echo "code = 5"
 op
+* Read the code back from the pins, so the log names the code that --at set
+let code_read = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3)) / v(vdd)
+echo "code = $&code_read"
 let ib = 1e6*i(vib1)
 echo "ib_ua = $&ib"
 

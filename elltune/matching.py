@@ -59,7 +59,7 @@ def conveyor(match_dir):
         records[number] = None if lost else {name: row[name] for name in names}
     if len(codes) != 1:
         raise SystemExit(f"matching: the match samples ran at different codes {sorted(codes)}")
-    return int(codes.pop()), records
+    return int(round(codes.pop())), records
 
 
 def filter_response(tune_dir):
