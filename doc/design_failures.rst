@@ -258,13 +258,26 @@ core rescaled and the core redrawn. The row stays in the pending list with the f
      1.20 and 1.24, below the 1.41 that C1/C2 is trimmed to;
    - C1 raised and C2 lowered by 1.156 for Q near 1.41: -41.10 dBc at tt (HD2 -41.38, Q 1.45) and -38.23 dBc at
      slow_cold (HD2 -38.45, Q 1.42), 2.2 dB inside the limit on the loaded schematic;
-   - the same scale without the follower: -37.76 and -36.15 dBc at tt and slow_cold.
+   - the same scale without the follower, C1/C2 as now: -37.76 and -36.15 dBc at tt and slow_cold.
 
    The scaled design is not yet a design. With the core's 100 kohm source degeneration unchanged, the codes bench
    lost its operating point at slow_cold from code 13 (IB 3.04 uA at code 12), and at fast_hot IB flattened above
-   code 12 (5.26 to 5.63 uA for codes 12 to 15, with C1/C2 trimmed for Q), although the window there still read 3.38 to 8.26 MHz with steps
-   under 14.1%. Scaling needs the IB-line degeneration cut by 1.8, the DAC's offset and Ilsb cut again for the
+   code 12 (5.26 to 5.63 uA for codes 12 to 15, with C1/C2 trimmed for Q), although the window there still read
+   3.38 to 8.26 MHz with steps under 14.1%. Scaling needs the IB-line degeneration cut by 1.8, the DAC's offset and Ilsb cut again for the
    1 kohm source, and the core redrawn with the follower, so it was not kept; the row stays in the pending list.
+   A first try at that degeneration, each IB-line and nbd/e1 rppd of the core doubled in parallel (half the
+   resistance) with C1/C2 trimmed, kept IB in line up to code 15 at fast_hot (6.07 uA, window 3.39 to 9.39 MHz,
+   steps under 14.1%) and read -41.68 and -38.93 dBc at tt (code 6) and slow_cold (code 9). The codes bench still
+   lost its operating point at tt from code 15 and at slow_cold from code 12. At slow_cold and code 12 a plain op
+   deck with the sign-off's header converges by direct Newton (IB 3.04 uA) and fails, as in the bench, with the
+   sign-off's noopiter. Its operating point shows the follower's cost: nid stands two Vgs up, at 2.13 V, and the
+   pMOS copy cascode xcasc_copy keeps 37 mV between zi (2.17 V) and nid, so it runs in triode. With that cascode
+   taken out (zi tied to nid), THD read -41.69, -39.51 and -43.67 dBc at tt, slow_cold and fast_hot, but the codes
+   bench lost the same codes. It lost them too without the follower (IB scaled, degeneration halved), and at
+   slow_cold from code 13 with the degeneration as drawn, so the loss comes with the larger IB, not with the
+   follower. In the slow_cold, code 12 operating point above, the top cascode xcasc_p keeps 80 mV (sp 2.02 V against
+   p 1.94 V): vcasp stays two Vsg of a fixed nad current under vdd (0.64 V), while the cascode's own Vsg grows with
+   2 IB. The stack budget has to be redone for the larger IB before the scale is tried again.
 
 The thd bench itself read about 0.2 dB high. It forced 2 ns steps from 4 us, where its kept window begins, so the
 output was still settling from the 20 ns solution during the first half microsecond of the window. With the
