@@ -65,10 +65,16 @@ benches/soa.sp: benches/make_soa.py spice/*.spice
 	python3 benches/make_soa.py
 
 # Draw the CC-CFA core, and its picture for the documents
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's cell library writes each preprocessed cell to one fixed name in the temporary folder and deletes it
+# after loading, so two KLayout runs at once (the planted faults build in parallel) can delete each other's file.
+# Each run therefore gets a temporary folder of its own.
+define klayout_run
+tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $(1); \
+	  status=$$?; rm -rf "$$tmp"; exit $$status
+endef
 
 layout:
-	$(KLAYOUT) -r layout/cccfa.py
+	$(call klayout_run,layout/cccfa.py)
 
 # Measure LU.b and the wide-metal spacing rules on the drawn core
 RULES_PYTHON := $(or $(PYTHON_EXE),python3)
@@ -77,7 +83,7 @@ rules: layout
 	$(RULES_PYTHON) layout/rules.py build/gds/cccfa.gds
 
 picture: layout
-	$(KLAYOUT) -r layout/picture.py
+	$(call klayout_run,layout/picture.py)
 
 # Match the core against its schematic, then extract it
 lvs: layout

@@ -551,3 +551,14 @@ all for HD2 and HD3 figures that no row judges. Fix: the bench takes the committ
 tones moved to ``make model``. The conveyor decks run no separate operating point. The bench now takes 146, 239 and
 147 s of one core at tt, slow_cold and fast_hot, and model_f0, model_alpha and model_q are met at every corner.
 The copy lag that ``make model`` fits lies 1.7% below the committed one.
+
+Planted layout fault without a build
+------------------------------------
+
+The CI-style run of commit 34c285e stopped with the planted layout fault not built. KLayout, drawing the patched
+core, failed on "No such file or directory: /tmp/bondpad_code_pre.py" while loading the kit's cell library. The
+library writes every preprocessed cell module to one fixed name in the temporary folder and deletes it after
+loading, and signoff builds the layout fault and the model fault at the same time, so one run deleted the other's
+file. Two clean clones drawing the core at once in a loop hit it in the first of six rounds. Fix: make layout and
+make picture run KLayout with a temporary folder of its own, and the same loop then drew the core 20 times
+without a failure.
