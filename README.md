@@ -31,7 +31,7 @@ npn13G2, sg13_hv MOS, rppd and cap_cmim.
 ## Results
 
 Figures from the whole sign-off in a CI-style run (`bash .ci/run` with an empty HOME on a clean clone of commit
-635e01a). Both conveyors are the
+e71710c). Both conveyors are the
 extracted CC-CFA core (layout/cccfa.py, capacitance extracted by signoff); ptat_bias, tune_dac, vcm_ref, C1 and C2
 are simulated from their schematic netlists with estimated wire loads. signoff prints these as "on the schematic"
 because those three blocks have no layout, and the model rows as "configured", because the model bench is the
@@ -195,30 +195,30 @@ stack budget (doc/stack_budget.rst) shows how the loop fits 3.0 V at -20 C.
 
 ## Bench CPU time
 
-Time of each bench run in the CI-style run of commit 635e01a, from the times its deck and log were written (the
+Time of each bench run in the CI-style run of commit e71710c, from the times its deck and log were written (the
 model bench from its command log). Up to eight single-threaded ngspice runs shared the 8 cores and nothing else
-ran beside them. Every whole-filter bench simulates the extracted core. The whole run took 20 minutes of wall
-time, of which the spec check took 15.6 (937 s) and the three planted faults 3.6 (214 s). It ended SIGNOFF OPEN,
-with every failing item in the pending list, the three faults caught and 350 unit tests passed. `make typ` took
-4 min 9 s on a fresh clone of the same commit, with one ngspice run on one core while `make model` and four other
-thd runs shared the machine. `make tune CODE=9` ran on the same clone.
+ran beside them. Every whole-filter bench simulates the extracted core. The whole run took 16 minutes of wall
+time, of which the spec check took 12.2 (730 s) and the three planted faults 3.3 (200 s). It ended SIGNOFF OPEN,
+with every failing item in the pending list, the three faults caught and 350 unit tests passed. The run of commit
+635e01a gave the same figures in 20 minutes. `make typ` took 3 min 12 s on a fresh clone of commit e71710c, with one
+ngspice run on one core beside a `make datasheet` of about 10 s, and `make tune CODE=9` ran on the same clone.
 
 | Bench | Median seconds a run | Runs in CI |
 |---|---|---|
-| codes | 129 | 3 corners and 10 mismatch samples, and 3 more for the planted layout fault (median 100) |
-| drift | 50 | 12 |
-| thd | 311 | 3 |
-| tran | 209 | 3 |
-| step | 154 | 3 |
-| cfa_step | 54 | 3 |
-| noise | 44 | 3 |
-| supply | 38 | 1 |
-| offset | 8 | 30 |
-| startup | 73 | 3, and 3 more for the planted start-up fault (median 54) |
-| soa | 170 | 3 |
-| startup_fast | 102 | 3 |
-| edge | 15 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
-| model | 142 | 3, and 3 more for the planted model fault |
+| codes | 86 | 3 corners and 10 mismatch samples, and 3 more for the planted layout fault (median 93) |
+| drift | 34 | 12 |
+| thd | 228 | 3 |
+| tran | 148 | 3 |
+| step | 113 | 3 |
+| cfa_step | 43 | 3 |
+| noise | 29 | 3 |
+| supply | 24 | 1 |
+| offset | 6 | 30 |
+| startup | 67 | 3, and 3 more for the planted start-up fault (median 57) |
+| soa | 132 | 3 |
+| startup_fast | 72 | 3 |
+| edge | 13 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
+| model | 107 | 3, and 3 more for the planted model fault |
 
 The transient benches start from the operating point, with their tones and steps near t = 0, and force 2 ns steps
 only in the window that they measure. The 1 ms supply ramps of startup and soa take 500 ns steps, under 2 mV of
