@@ -277,7 +277,11 @@ core rescaled and the core redrawn. The row stays in the pending list with the f
    slow_cold from code 13 with the degeneration as drawn, so the loss comes with the larger IB, not with the
    follower. In the slow_cold, code 12 operating point above, the top cascode xcasc_p keeps 80 mV (sp 2.02 V against
    p 1.94 V): vcasp stays two Vsg of a fixed nad current under vdd (0.64 V), while the cascode's own Vsg grows with
-   2 IB. The stack budget has to be redone for the larger IB before the scale is tried again.
+   2 IB. That squeeze is not the whole cause, though. With the top cascodes of p, t and nbd taken out as well (each
+   source tied to its node), slow_cold still lost its operating point from code 13 and tt at code 15, while THD at
+   slow_cold read -39.56 dBc and fast_hot kept every code (3.38 to 9.41 MHz, Q 1.40 to 1.50). Every node of the
+   failing runs reads NaN after the fallbacks, so these runs do not name the first device that fails. The stack
+   budget has to be redone for the larger IB, and that element found, before the scale is tried again.
 
 The thd bench itself read about 0.2 dB high. It forced 2 ns steps from 4 us, where its kept window begins, so the
 output was still settling from the 20 ns solution during the first half microsecond of the window. With the
