@@ -54,6 +54,12 @@ Corners
      - 85 C
      - wcs
      - bcs
+   * - slow_hot_low_supply
+     - ss
+     - 3.0 V
+     - 85 C
+     - wcs
+     - wcs
 
 slow_cold is the locked corner of the same name. It is run again so that every crossing can be read against it.
 

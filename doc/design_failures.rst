@@ -566,3 +566,53 @@ loading, and signoff builds the layout fault and the model fault at the same tim
 file. Two clean clones drawing the core at once in a loop hit it in the first of six rounds. Fix: make layout and
 make picture run KLayout with a temporary folder of its own, and the same loop then drew the core 20 times
 without a failure.
+
+Tuning window over temperature
+------------------------------
+
+The locked f0_lowest and f0_highest rows hold at each corner's process over -20 to 85 C and 3.0 to 3.6 V. With
+the slow process at 85 C and 3.0 V, code 15 gave 6.954 MHz against 7, and code 0 of the fast process at -20 C and
+3.6 V gave 3.482 MHz against 3.5 (``signoff sim signoff/elltune.toml codes`` at slow_cold and fast_hot with those
+temperatures and supplies, and the slow_hot_low_supply corner of the crossings; extracted core, commit e5ab0a1 with
+the new limits). Their ratio, 1.997, must reach 2.0 while the first code step, 14.67% with the slow process at
+85 C, stays under 15%.
+
+Cause, measured on those runs and on plain copies of the rx bench with one schematic conveyor, slow process, fed
+with the IB that the DAC gives at codes 0 and 15 at each temperature:
+
+- IB is PTAT within 0.03%: 0.6008 and 0.8502 uA at code 0, 1.9667 and 2.7814 uA at code 15, at -20 and 85 C.
+- Rx is not. It rises by 1.95% at code 0 (18.69 to 19.06 kohm) and by 3.1% at code 15 (5.739 to 5.919 kohm). The
+  kit's npn13G2 emission coefficient grows with temperature (nf = 1.018, tnf = 1.5e-4 per K: 1.011 at -20 C and
+  1.027 at 85 C), which gives 1.6% of it at both codes. The delta Vbe of the PTAT core carries the same factor, but
+  its rppd rises by 1.8% over the range (170 ppm/K), so IB stays plain PTAT instead of following nf. The rest, 0.35%
+  at code 0 and 1.5% at code 15, grows with the bias; the beta of the loop npn13G2 falls from about 560 to 290.
+- The copy of I1 and the 2 IB sources are not the cause. With the nMOS copy mirror ideal, or the whole copy, the Rx
+  error against VT/2IB went from 3.5% at -20 C to 7.3% at 85 C at code 15 (6.7% as drawn), and with ideal 2 IB
+  sources to 6.6%.
+- With the 1 kohm source in series with Rx2, f0 fell by 1.49% at code 0 and 1.83% at code 15.
+
+Attempts:
+
+1. A PTAT resistor of zero temperature coefficient, rppd with about 7% of rhigh (-2300 ppm/K) in series, by
+   analysis only: rhigh moves by 25% at the res corners against 10% for rppd, so the mix widens the process spread
+   of IB by 2.1%, more than the 1.8% that the temperature range would give back.
+2. The offset cut to 6.5 Ilsb with ten trim sub-units on a reference of ten, five of them on the sum, and the PTAT
+   rppd 1.5% shorter (98.3 um): 3.481 MHz at code 0 (fast, -20 C, 3.6 V) and 7.042 MHz at code 15 (slow, 85 C,
+   3.6 V), first step 14.88%. Two of the ten slow-process runs lost the operating point (code 5 at -20 C and 3.6 V,
+   code 10 at 85 C and 3.0 V) with NaN after the first gmin step, while each of the two changes alone converged at
+   all ten. A plain op deck of the first case converged without noopiter. Which device fails first was not found,
+   as in "Operating point of the mismatch samples on the extracted core". Not kept.
+3. The offset as 13 DAC units, 6.5 Ilsb, in place of 14 units less two trim sub-units, and the same 1.5% shorter
+   PTAT rppd. All 15 codes runs at tt, slow_cold and fast_hot with their temperatures and supplies converged
+   (3.484 and 7.029 MHz at the two ends, first step 14.89%), but the whole sign-off on a working copy lost the
+   operating point of mismatch sample 2 at tt in the codes and offset benches, and the 1 ms ramps of the startup
+   and soa benches at slow_cold stopped at 0.645 ms with "Timestep too small" in an npn13G2 of CFA1, the event of
+   the pending crossing_soa row. Not kept.
+4. Kept: the offset as 13 units with the trim sub-units gone, the PTAT rppd as it was, and the window centred with
+   C1 and C2 instead, each 1.5% smaller (3.60 and 6.23 pF, product 22.4 pF^2). Capacitors move f0 at every code
+   alike and leave every DC operating point as it was apart from the 0.1 Ilsb of offset. On the working copy the
+   cases that attempt 3 lost converged (startup and soa at slow_cold, codes at tt with samples 1 and 2, offset with
+   samples 1 to 3), as did the 15 codes runs: 3.485 MHz at code 0 (fast, -20 C, 3.6 V), 7.035 MHz at code 15
+   (slow, 85 C, 3.0 V), first step 14.89% (slow, 85 C, 3.0 V). The design gain at tt moved from 3.85 to 3.91 dB
+   and Q at tt and the nominal code from 1.403 to 1.410, because the core's fixed node capacitances are a larger
+   share of the smaller C1 and C2.

@@ -26,6 +26,8 @@ xfilter_p gate_p vss iref vdd sg13_hv_pmos w=0.5u l=6u ad=0.17p as=0.17p pd=1.68
 xcap_p gate_p vdd cap_cmim w=37u l=37u ; 2 pF, line pole near 0.1 MHz with the unit gates
 
 * Source the offset for both outputs
+* Thirteen units give each output 6.5 Ilsb. The offset sets the first code step, 14.9% at slow_cold, and the
+* ratio of code 15 to code 0, which must span 3.5 to 7 MHz between the slow process at 85 C and the fast at -20 C.
 xoff1 top_off gate_p vdd tune_dac_unit
 xoff2 top_off gate_p vdd tune_dac_unit
 xoff3 top_off gate_p vdd tune_dac_unit
@@ -39,8 +41,7 @@ xoff10 top_off gate_p vdd tune_dac_unit
 xoff11 top_off gate_p vdd tune_dac_unit
 xoff12 top_off gate_p vdd tune_dac_unit
 xoff13 top_off gate_p vdd tune_dac_unit
-xoff14 top_off gate_p vdd tune_dac_unit
-xcasc_off sum casc_p top_off vdd sg13_hv_pmos w=28u l=1u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u ; 2 um per unit keeps Vsg low
+xcasc_off sum casc_p top_off vdd sg13_hv_pmos w=26u l=1u ng=4 ad=4.94p as=6.89p pd=27.52u ps=41.12u ; 2 um per unit keeps Vsg low
 
 * Source bit 0
 xbit0_1 top_0 gate_p vdd tune_dac_unit
@@ -121,11 +122,6 @@ xref_n2 ref_n ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u
 xref_n3 ref_n ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; sub-unit
 xref_n4 ref_n ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; sub-unit
 xref_n5 ref_n ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; sub-unit
-
-* Trim the offset to 6.6 Ilsb
-* The offset sets the first code step, largest at slow_cold, and holds it under 15%.
-xtrim1 sum ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; one sub-unit takes 0.4 Ilsb off the sum
-xtrim2 sum ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; second sub-unit
 
 * Bias the pMOS cascodes
 xsink_p1 casc_p ref_n vss vss sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; sub-unit
