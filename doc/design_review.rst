@@ -29,8 +29,8 @@ First review
      - blocks the design
      - The z mirror uses 2 um by 1 um sg13_hv pMOS units and the I1 copies 2 um by 4 um nMOS, the z sink is three
        quads of unit npn13G2 against the two of Q2. The excess phase of this path lifts Q, so C1/C2 = 0.58 at
-       23.1 pF^2 sets the first-order Q near 1.08 and Q is 1.40 at tt and the nominal code on the extracted core
-       (CI run of commit 255cd03).
+       22.4 pF^2 sets the first-order Q near 1.08 and Q is 1.41 at tt and the nominal code on the extracted core
+       (CI-style run of commit abd924e).
      - q_low, q_high, q_low_mismatch, q_high_mismatch, cfa_overshoot
    * - R3
      - The one-junction law gives HD3 near -33 dBc with 16 mV across x at -20 C.
@@ -41,8 +41,9 @@ First review
    * - R4
      - The DAC law gave 1.886 uA at code 15 and 6.81 MHz at slow_cold.
      - costs f0_highest
-     - IB = Ilsb (6.6 + code) with Ilsb = iref/9 (111 nA), centred from simulated corner values after the IB,
-       C1 and C2 scaling for noise (Design failures, "Tuning window after the IB scaling").
+     - IB = Ilsb (6.5 + code) with Ilsb = iref/9 (111 nA), centred from simulated corner values over the
+       temperature and supply ranges (Design failures, "Tuning window after the IB scaling" and "Tuning window
+       over temperature").
      - f0_lowest, f0_highest, code_step at every corner
    * - R5
      - Signal current through the vcm pin enters the transfer function (Q 0.95, f0 off by 7.5%).
@@ -157,8 +158,9 @@ the run that covers it. Rows still open are listed in the pending file.
    * - F6
      - Code 0 gives 3.49 MHz at fast_hot, 0.3% inside its limit.
      - costs yield of the code range
-     - The offset is 6.6 Ilsb, set by the largest first step (slow_cold, 14.65%), and the C1 C2 product centres
-       the window: 3.44 MHz at fast_hot code 0 and 7.09 MHz at slow_cold code 15 on the extracted core.
+     - The offset is 6.5 Ilsb, set by the largest first step (14.89%, slow process at 85 C), and the C1 C2
+       product centres the window over -20 to 85 C and 3.0 to 3.6 V: 3.485 MHz at code 0 (fast process, -20 C)
+       and 7.035 MHz at code 15 (slow process, 85 C) on the extracted core (CI-style run of commit abd924e).
      - f0_lowest, f0_highest, code_step at every corner
    * - F7
      - startup_settling reads 0 us because the bias tracks the 1 ms ramp.
@@ -333,3 +335,9 @@ K1 to K4. Rows still open are listed in the pending file.
        lost its operating point from code 13, because the core's IB degeneration was not scaled (Design failures,
        "Distortion of the drawn core", item 5). Offset and Ilsb are to be re-cut with the degeneration.
      - f0_lowest, f0_highest, code_step at every corner
+   * - T1
+     - Code 15, slow process, 85 C, 3.0 V: 6.954 MHz.
+     - fails f0_highest
+     - Offset 6.5 Ilsb, C1 and C2 1.5% smaller: 7.035 MHz there, 3.485 at code 0 (fast, -20 C) (Design
+       failures, "Tuning window over temperature").
+     - f0_lowest, f0_highest, code_step_ranges

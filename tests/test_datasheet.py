@@ -469,8 +469,10 @@ def break_thd_log(spec):
 
 
 def break_table(spec):
+    rows = datasheet.load_config(ROOT / "signoff/elltune.toml")["rows"]
+    about = next(row["about"] for row in rows if row["name"] == "f0_highest")
     lines = (spec / "table.md").read_text().splitlines()
-    (spec / "table.md").write_text("\n".join(line for line in lines if "at code 15 |" not in line) + "\n")
+    (spec / "table.md").write_text("\n".join(line for line in lines if f"| {about} |" not in line) + "\n")
 
 
 @pytest.mark.parametrize("damage, message", [
