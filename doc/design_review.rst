@@ -341,3 +341,8 @@ K1 to K4. Rows still open are listed in the pending file.
      - Offset 6.5 Ilsb, C1 and C2 1.5% smaller: 7.035 MHz there, 3.485 at code 0 (fast, -20 C) (Design
        failures, "Tuning window over temperature").
      - f0_lowest, f0_highest, code_step_ranges
+   * - D1
+     - The pin tables gave no power-up order for the source and load, and no level for d3 to d0.
+     - misleads a user
+     - The pin tables, the npn_vce row and the stack budget name both conditions.
+     - reading

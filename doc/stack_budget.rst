@@ -15,7 +15,8 @@ at 3.0 V and -20 C. The lower nodes (E1 and Ea, one Vbe below vcm) still leave 0
 
 Every npn collector rides on vk1, a PTAT drop above the y input (follower Qg down, diode QC up, then rppd), through
 an nMOS cascode or follower. The x and z sinks sit under cascodes gated from vk1, so x and z can float during
-power-up without any npn seeing more than vk1. No collector voltage follows vdd.
+power-up without any npn seeing more than vk1 while the load's return follows vcm. No collector voltage follows
+vdd.
 
 Levels at the top code
 ----------------------

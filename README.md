@@ -15,7 +15,7 @@ npn13G2, sg13_hv MOS, rppd and cap_cmim.
       +--+-------+-------+-----+
          |iref   |ia1    |ia2
       +--v----------+    |
-      | tune_dac    |    |        d3..d0 (static CMOS pins)
+      | tune_dac    |    |        d3..d0 (CMOS levels of vdd)
       | IB = Ilsb   |<---+--------------
       | (6.5 + code)|    |
       +--+-------+--+    |
@@ -146,10 +146,10 @@ measurement scripts and tests, OpenVAF compiles the model, and matplotlib draws 
 | Pin | Function |
 |---|---|
 | vdd, vss | 3.0 to 3.6 V supply, ground |
-| in | input, driven from a source whose DC level equals vcm; the input is the x terminal of CFA2 (about Rx) |
-| out | output, DC at vcm; rated for 2 pF and 10 kohm to the common-mode level |
+| in | input, driven from a source whose DC level equals vcm and follows it while vdd ramps (see out); the input is the x terminal of CFA2 (about Rx) |
+| out | output, DC at vcm; rated for 2 pF and 10 kohm to the common-mode level. While vdd ramps, the load's return and the source's DC level must follow vcm. With the load's return already at the common-mode level, a 1 us supply ramp drives an npn13G2 past its breakdown. |
 | vcm | common-mode reference output (1.20 to 1.26 V); a reference, not a return path |
-| d3 to d0 | tuning code, static CMOS levels, d3 is the MSB |
+| d3 to d0 | tuning code, static CMOS levels of vdd (0 V and vdd), d3 is the MSB |
 
 The driving stage returns its signal current through its own supply, never through vcm.
 
