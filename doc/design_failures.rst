@@ -602,17 +602,27 @@ Attempts:
    code 10 at 85 C and 3.0 V) with NaN after the first gmin step, while each of the two changes alone converged at
    all ten. A plain op deck of the first case converged without noopiter. Which device fails first was not found,
    as in "Operating point of the mismatch samples on the extracted core". Not kept.
-3. The offset as 13 DAC units, 6.5 Ilsb, in place of 14 units less two trim sub-units, and the same 1.5% shorter
-   PTAT rppd. All 15 codes runs at tt, slow_cold and fast_hot with their temperatures and supplies converged
-   (3.484 and 7.029 MHz at the two ends, first step 14.89%), but the whole sign-off on a working copy lost the
-   operating point of mismatch sample 2 at tt in the codes and offset benches, and the 1 ms ramps of the startup
-   and soa benches at slow_cold stopped at 0.645 ms with "Timestep too small" in an npn13G2 of CFA1, the event of
-   the pending crossing_soa row. Not kept.
-4. Kept: the offset as 13 units with the trim sub-units gone, the PTAT rppd as it was, and the window centred with
-   C1 and C2 instead, each 1.5% smaller (3.60 and 6.23 pF, product 22.4 pF^2). Capacitors move f0 at every code
-   alike and leave every DC operating point as it was apart from the 0.1 Ilsb of offset. On the working copy the
-   cases that attempt 3 lost converged (startup and soa at slow_cold, codes at tt with samples 1 and 2, offset with
-   samples 1 to 3), as did the 15 codes runs: 3.485 MHz at code 0 (fast, -20 C, 3.6 V), 7.035 MHz at code 15
-   (slow, 85 C, 3.0 V), first step 14.89% (slow, 85 C, 3.0 V). The design gain at tt moved from 3.85 to 3.91 dB
-   and Q at tt and the nominal code from 1.403 to 1.410, because the core's fixed node capacitances are a larger
-   share of the smaller C1 and C2.
+3. The offset as 13 DAC units, 6.5 Ilsb, in place of 14 units less two trim sub-units, and the same PTAT rppd of
+   98.3 um. All 15 codes runs at tt, slow_cold and fast_hot with their temperatures and supplies converged (3.484
+   and 7.029 MHz at the two ends, first step 14.89%), but the whole sign-off on a working copy lost the operating
+   point of mismatch sample 2 at tt in the codes and offset benches, and the 1 ms ramps of the startup and soa
+   benches at slow_cold stopped at 0.645 ms with "Timestep too small" in an npn13G2 of CFA1, the event of the
+   pending crossing_soa row. Not kept.
+4. The offset as 13 units, the PTAT rppd as it was, and the window centred with C1 and C2 instead, each 1.5%
+   smaller (3.60 and 6.23 pF). Capacitors move f0 at every code alike and leave the DC operating points alone, and
+   the CI-style run of commit 2d2a869 passed with every row met but thd, the f0 mismatch rows and the stretch
+   rows: 3.485 MHz at code 0 (fast, -20 C, 3.6 V), 7.035 MHz at code 15 (slow, 85 C, 3.0 V), first step 14.89%.
+   But thd read -33.29, -31.72 and -34.49 dBc at tt, slow_cold and fast_hot, 0.14 to 0.15 dB worse than before,
+   because the code nearest 5 MHz then runs at a smaller IB and the copy of I1 lags more at the 5 MHz tone. Not
+   kept, since it worsens a listed miss.
+5. As attempt 3 with the PTAT rppd at 98.4 um: the soa ramp at slow_cold stopped at 0.645 ms as in attempt 3.
+   Not kept.
+6. Kept: as attempt 3 with the PTAT rppd at 98.2 um, which raises IB by 1.6% at every code. On a working copy the
+   cases that attempt 3 lost converged: the codes bench at tt (nominal, samples 1 to 10, and the four temperature
+   and supply ends), at slow_cold and at fast_hot with their ends, the offset bench with 30 samples, and the
+   startup and soa ramps at slow_cold (npn_vce 1.468 V). The figures of the kept design are in the README, from
+   the CI-style run named there.
+
+Which DC change keeps every operating point and ramp is found by trial here, as for the PTAT feed resistor in
+"Operating point of the mismatch samples, cause found"; the weakness behind it is the one recorded in the
+sections on the extracted core's operating point, and it is not mended.

@@ -26,7 +26,7 @@ xfilter_p gate_p vss iref vdd sg13_hv_pmos w=0.5u l=6u ad=0.17p as=0.17p pd=1.68
 xcap_p gate_p vdd cap_cmim w=37u l=37u ; 2 pF, line pole near 0.1 MHz with the unit gates
 
 * Source the offset for both outputs
-* Thirteen units give each output 6.5 Ilsb. The offset sets the first code step, 14.9% at slow_cold, and the
+* Thirteen units give each output 6.5 Ilsb. The offset sets the first code step, 14.9% with the slow process, and the
 * ratio of code 15 to code 0, which must span 3.5 to 7 MHz between the slow process at 85 C and the fast at -20 C.
 xoff1 top_off gate_p vdd tune_dac_unit
 xoff2 top_off gate_p vdd tune_dac_unit
