@@ -12,7 +12,7 @@ Via2 vdd ia2 dc 0
 
 * Follower with x tied to w and z on the integrator capacitor it sees in the filter
 XCFA vdd 0 y w z w ibc ia1 cccfa
-XCZ z 0 cap_cmim w=49.29u l=49.29u
+XCZ z 0 cap_cmim w=49.12u l=49.12u
 Ecm cm 0 vcm 0 1
 Vstep src cm pwl(0 0 2u 0 2.001u 20m)
 Rs src y 1k

@@ -24,7 +24,7 @@ Vx xs x dc 0
 * Load z with C1 and w with the filter's output load
 * z has no DC path in this open-loop bench, so 10 H holds it at vcm. It resonates with C1 near 26 kHz and is open
 * above 1 MHz.
-XC1 z 0 cap_cmim w=49.29u l=49.29u
+XC1 z 0 cap_cmim w=49.12u l=49.12u
 Lhold z cm 10
 RL w cm 10k
 CL w cm 2p

@@ -1099,7 +1099,7 @@ def write_datasheet(args):
     lines += ["Stability", "---------", ""]
     lines += paragraph(
         "A CC-CFA wired as a follower is stable when its z node carries at least the capacitance below. In the "
-        f"filter, z carries C1 (3.65 pF) or C2 (6.33 pF). At every corner, a conveyor is stable with "
+        f"filter, z carries C1 (3.63 pF) or C2 (6.28 pF). At every corner, a conveyor is stable with "
         f"{fmt(cz_smallest, 3)} pF or more on z (the {cz_corner.split()[0]} figure). The figures come from the "
         "stability run.")
     lines += rst_table(["Corner", "Smallest stable z capacitance"], [list(pair) for pair in stability])

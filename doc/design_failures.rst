@@ -617,11 +617,23 @@ Attempts:
    kept, since it worsens a listed miss.
 5. As attempt 3 with the PTAT rppd at 98.4 um: the soa ramp at slow_cold stopped at 0.645 ms as in attempt 3.
    Not kept.
-6. Kept: as attempt 3 with the PTAT rppd at 98.2 um, which raises IB by 1.6% at every code. On a working copy the
-   cases that attempt 3 lost converged: the codes bench at tt (nominal, samples 1 to 10, and the four temperature
-   and supply ends), at slow_cold and at fast_hot with their ends, the offset bench with 30 samples, and the
-   startup and soa ramps at slow_cold (npn_vce 1.468 V). The figures of the kept design are in the README, from
-   the CI-style run named there.
+6. As attempt 3 with the PTAT rppd at 98.2 um (IB +1.6%). On a working copy the cases that attempt 3 lost
+   converged (codes at tt with samples 1 to 10 and at the three corners with their temperature and supply ends,
+   offset with 30 samples, the startup and soa ramps at slow_cold), but the CI-style run of commit d8f9b8f lost the
+   1 us ramp of startup_fast at slow_cold at 13 us with "Timestep too small" in the buffer of CFA2, a row met
+   before. thd read -33.45, -31.89 and -34.65 dBc there. Not kept.
+7. The offset as 13 units and the IB raised at the DAC outputs instead of the PTAT core, so that ia and vcm stay
+   as they were: each output mirror 1.7% wider (6.1 um) on a 1.7% shorter rppd (47.2 um). The soa ramp at
+   slow_cold stopped at 0.645 ms as in attempts 3 and 5. Not kept. In attempts 3, 5, 6 and 7 IB at code 15 at
+   slow_cold was 1.986 to 1.991 uA, against 1.967 uA before, and the 1 ms or 1 us ramp at slow_cold stopped in
+   each; with C1 and C2 alone (attempt 4, 1.958 uA) every ramp finished.
+8. Kept: the offset as 13 units, half of the centring at the DAC outputs (each output 6.05 um wide on a 47.6 um
+   rppd, 0.8% over half the sum) and half in C1 and C2 (each 0.7% smaller, 3.63 and 6.28 pF). IB at code 15 at
+   slow_cold is 1.975 uA. On a working copy the startup, startup_fast and soa ramps finished at the three corners
+   (npn_vce 1.462 V at slow_cold), code 0 of the fast process at -20 C and 3.6 V gave 3.484 MHz, code 15 of the
+   slow process at 85 C and 3.0 V 7.026 MHz, the first step 14.88%, and thd -33.37, -31.79 and -34.57 dBc at tt,
+   slow_cold and fast_hot, 0.07 dB from before. The whole figures are in the README, from the CI-style run named
+   there.
 
 Which DC change keeps every operating point and ramp is found by trial here, as for the PTAT feed resistor in
 "Operating point of the mismatch samples, cause found"; the weakness behind it is the one recorded in the

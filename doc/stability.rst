@@ -4,7 +4,7 @@ Follower stability
 A CC-CFA with x tied to w is a unity-gain voltage follower from y to w. Its loop runs from x through the
 translinear loop and the z mirrors (alpha = 3/2) to z, and back through the buffer to x. z is a high-impedance
 node, so the capacitance on z sets the dominant pole of that loop and the inner nodes of the z path add the rest
-of its phase. In the filter, z carries C1 (3.65 pF) or C2 (6.33 pF). If you place the CC-CFA elsewhere, for example
+of its phase. In the filter, z carries C1 (3.63 pF) or C2 (6.28 pF). If you place the CC-CFA elsewhere, for example
 as a buffer or with a small load on z, z must carry at least the capacitance given below.
 
 Bench

@@ -15,8 +15,8 @@ xcfa2 vdd vss w1 in nb out ib2 ia2 cccfa
 * Integrate on C1 and C2
 * The excess phase of the drawn core's z path lifts the first-order Q to 1.40 at tt and the nominal code
 * (extracted core). Each plate includes its 40 aF/um perimeter.
-xc1 nb vss cap_cmim w=49.29u l=49.29u ; 3.65 pF, C1/C2 = 0.58 sets the first-order Q near 1.08
-xc2 na vss cap_cmim w=64.9u l=64.9u ; 6.33 pF, the product 23.1 pF^2 centres the tuning window between code 0 at fast_hot and code 15 at slow_cold
+xc1 nb vss cap_cmim w=49.12u l=49.12u ; 3.63 pF, C1/C2 = 0.58 sets the first-order Q near 1.08
+xc2 na vss cap_cmim w=64.67u l=64.67u ; 6.28 pF, the product 22.8 pF^2 with the DAC's output gain sets code 0 of the fast process at -20 C and code 15 of the slow at 85 C inside 3.5 and 7 MHz
 
 * Add the estimated wire loads
 xwire_na na vss cparasitic c=20f ; estimate

@@ -23,7 +23,7 @@ xq2_5 top top e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
 xq2_6 top top e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
 xq2_7 top top e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
 xq2_8 top top e2 vss npn13G2 Nx=1 selft=0 ; repeated unit
-xptat e2 s2 vss rppd w=1u l=98.2u ; 2.19 uA a branch at 27 C, trimmed so that code 0 of the fast process at -20 C and code 15 of the slow at 85 C sit equally inside 3.5 and 7 MHz
+xptat e2 s2 vss rppd w=1u l=99.8u ; 2.15 uA a branch at 27 C, trimmed so the 16 codes span 3.5 to 7 MHz at fast_hot and slow_cold
 
 * Match the pMOS pair
 * Each half is a self-cascode in its own well, tied to its source, so the pair stays matched while the drains

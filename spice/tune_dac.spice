@@ -150,11 +150,11 @@ xfollow vss sum casc_n casc_n sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u 
 xdecouple_n casc_n vss cap_cmim w=7u l=7u ; smallest cap
 
 * Drive the outputs
-xout1 drain1 gate_n deg1 vss sg13_hv_nmos w=6u l=6u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; 36 um2 for the IB1/IB2 budget
-xdeg1 deg1 vss vss rppd w=0.5u l=48u b=11 ; matches the sum diode
+xout1 drain1 gate_n deg1 vss sg13_hv_nmos w=6.05u l=6u ad=2.057p as=2.057p pd=12.78u ps=12.78u ; 36 um2 for the IB1/IB2 budget, 0.8% wider than the sum diode
+xdeg1 deg1 vss vss rppd w=0.5u l=47.6u b=11 ; 0.8% shorter than the sum diode's, so each output carries 0.8% over half the sum and centres the window
 xcasc1 ib1 casc_n drain1 vss sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; W/L 3 keeps Vgs near the diode
-xout2 drain2 gate_n deg2 vss sg13_hv_nmos w=6u l=6u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; 36 um2 for the IB1/IB2 budget
-xdeg2 deg2 vss vss rppd w=0.5u l=48u b=11 ; 300 kohm
+xout2 drain2 gate_n deg2 vss sg13_hv_nmos w=6.05u l=6u ad=2.057p as=2.057p pd=12.78u ps=12.78u ; same as xout1
+xdeg2 deg2 vss vss rppd w=0.5u l=47.6u b=11 ; same as xdeg1
 xcasc2 ib2 casc_n drain2 vss sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; W/L 3
 
 .ends tune_dac

@@ -25,7 +25,7 @@ npn13G2, sg13_hv MOS, rppd and cap_cmim.
    nb ->|x       |       |     in --->|x                 |
         |z       |       |            |z                 |
         +|--------------+            +|-----------------+
-         na --- C2 (6.33 pF) --- vss   nb --- C1 (3.65 pF) --- vss
+         na --- C2 (6.28 pF) --- vss   nb --- C1 (3.63 pF) --- vss
 ```
 
 ## Results
@@ -162,7 +162,7 @@ source resistance Rs in series with x2, Rx2' = Rx2 + Rs and
     Vout/Vin = -alpha s C2 Rx1 / (s^2 C1 C2 Rx1 Rx2' + s C2 Rx2' + alpha^2)
     w0 = alpha / sqrt(C1 C2 Rx1 Rx2'),  Q = alpha sqrt(C1 Rx1 / (C2 Rx2')),  peak gain = alpha Rx1 / Rx2'
 
-Each conveyor's z mirrors have alpha = 3/2, and C1/C2 = 0.58 at C1 C2 = 23.1 pF^2 sets the first-order Q near 1.08.
+Each conveyor's z mirrors have alpha = 3/2, and C1/C2 = 0.58 at C1 C2 = 22.8 pF^2 sets the first-order Q near 1.08.
 The excess phase of the drawn core's z path lifts it to 1.40 at tt and the nominal code on the extracted core. The
 stack budget (doc/stack_budget.rst) shows how the loop fits 3.0 V at -20 C.
 
