@@ -323,6 +323,35 @@ def window_limits(rows):
         fail("the configuration holds no f0_lowest row with a max or no f0_highest row with a min")
 
 
+def place_text(where):
+    """'fast_hot temp=-20 vdd=3.6' as 'the fast_hot process at -20 C and 3.6 V'; a plain corner stays 'fast_hot'."""
+    corner, *settings = where.split()
+    named = {}
+    for setting in settings:
+        key, _, value = setting.partition("=")
+        named[key] = value.removesuffix(".0") if key == "temp" else value
+    if not named:
+        return corner
+    if set(named) != {"temp", "vdd"}:
+        fail(f"values.csv: cannot read the place {where!r}")
+    return f"the {corner} process at {named['temp']} C and {named['vdd']} V"
+
+
+def window_ends(values, rows):
+    """The highest f0 at code 0 and the lowest at code 15 over every corner, temperature and supply of the run."""
+    lowest = values.get("f0_lowest", [])
+    highest = values.get("f0_highest", [])
+    if not lowest or not highest:
+        fail("values.csv holds no f0_lowest or no f0_highest figure")
+    top_of_lowest = max(lowest, key=lambda entry: entry[1])
+    bottom_of_highest = min(highest, key=lambda entry: entry[1])
+    low_limit, high_limit = window_limits(rows)
+    return (f"Over every corner, temperature and supply of the {{run}}, code 0 is highest at "
+            f"{top_of_lowest[1]:.3f} MHz ({place_text(top_of_lowest[0])}) against at most {low_limit:g} MHz, and "
+            f"code 15 is lowest at {bottom_of_highest[1]:.3f} MHz ({place_text(bottom_of_highest[0])}) against at "
+            f"least {high_limit:g} MHz.")
+
+
 # Pins and stability facts
 
 def read_pins(readme):
@@ -1078,6 +1107,7 @@ def write_datasheet(args):
     if "tt" in tuning:
         header += ["Q at tt", "Peak gain at tt (dB)"]
     lines += rst_table(header, tuning_rows)
+    lines += paragraph(window_ends(values, config["rows"]).format(run=run_label.lower()))
     lines += figures["response"] + figures["f0_codes"]
 
     # Add the model records

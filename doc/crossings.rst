@@ -314,3 +314,62 @@ What was not run
   currents rather than at each corner's own DAC output.
 - startup_settling reads 0 at every corner because the bias follows the 1 ms ramp. The 1 us ramp of startup_fast is
   the bench that shows how fast the bias starts.
+
+
+Tuning window over the temperature and supply ranges
+----------------------------------------------------
+
+The locked f0_lowest and f0_highest rows hold at each corner's process over -20 to 85 C and 3.0 to 3.6 V, so the
+crossings gained slow_hot_low_supply, the slow process with slow passives and npn13G2 at 85 C and 3.0 V, where f0
+at code 15 is lowest. There the codes bench gave 6.954 MHz at code 15 against 7 on commit e5ab0a1
+(``signoff sim sweeps/crossings.toml codes --corner slow_hot_low_supply``). The design of commit a45c096 (offset
+6.5 Ilsb, DAC outputs 0.8% up, C1 and C2 0.7% down; Design failures, "Tuning window over temperature") gave at
+all seven corners (``signoff sim sweeps/crossings.toml codes --samples 0`` on a clean clone of commit a45c096,
+extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 at code 0 (MHz)
+     - f0 at code 15 (MHz)
+     - code_step (%)
+     - Q, least to greatest
+   * - tt
+     - 2.811
+     - 8.606
+     - 14.81
+     - 1.382 to 1.407
+   * - slow_cold
+     - 2.324
+     - 7.157
+     - 14.88
+     - 1.366 to 1.388
+   * - fast_hot_low_supply
+     - 3.440
+     - 10.406
+     - 14.74
+     - 1.418 to 1.441
+   * - slow_cold_fast_passives
+     - 3.441
+     - 10.440
+     - 14.78
+     - 1.445 to 1.481
+   * - fast_hot_slow_passives
+     - 2.326
+     - 7.146
+     - 14.83
+     - 1.341 to 1.359
+   * - fast_hot_slow_passives_low_supply
+     - 2.322
+     - 7.135
+     - 14.84
+     - 1.344 to 1.359
+   * - slow_hot_low_supply
+     - 2.289
+     - 7.026
+     - 14.89
+     - 1.360 to 1.382
+
+Every row of the codes bench was met at the seven corners, gain_spread at most 0.57 dB and vcm_isolation at most
+0.997% (slow_cold_fast_passives). The other benches of the crossings were not run again for this design.

@@ -30,7 +30,7 @@ First review
      - The z mirror uses 2 um by 1 um sg13_hv pMOS units and the I1 copies 2 um by 4 um nMOS, the z sink is three
        quads of unit npn13G2 against the two of Q2. The excess phase of this path lifts Q, so C1/C2 = 0.58 at
        22.8 pF^2 sets the first-order Q near 1.08 and Q is 1.41 at tt and the nominal code on the extracted core
-       (thd bench at tt, working copy of the design with 6.5 Ilsb of offset).
+       (CI-style run of commit a45c096).
      - q_low, q_high, q_low_mismatch, q_high_mismatch, cfa_overshoot
    * - R3
      - The one-junction law gives HD3 near -33 dBc with 16 mV across x at -20 C.
@@ -158,9 +158,9 @@ the run that covers it. Rows still open are listed in the pending file.
    * - F6
      - Code 0 gives 3.49 MHz at fast_hot, 0.3% inside its limit.
      - costs yield of the code range
-     - The offset is 6.5 Ilsb, set by the largest first step (14.88%, slow process), and the DAC output gain with
+     - The offset is 6.5 Ilsb, set by the largest first step (14.89%, slow process), and the DAC output gain with
        the C1 C2 product centres the window over -20 to 85 C and 3.0 to 3.6 V: 3.484 MHz at code 0 (fast process,
-       -20 C) and 7.026 MHz at code 15 (slow process, 85 C) on the extracted core (codes bench, working copy).
+       -20 C) and 7.026 MHz at code 15 (slow process, 85 C) on the extracted core (CI-style run of commit a45c096).
      - f0_lowest, f0_highest, code_step at every corner
    * - F7
      - startup_settling reads 0 us because the bias tracks the 1 ms ramp.

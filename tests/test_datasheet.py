@@ -491,3 +491,10 @@ def test_a_missing_or_garbled_input_draws_nothing(tmp_path, capsys, damage, mess
     print(error.strip())
     assert message in error
     assert list((tmp_path / "doc").iterdir()) == []
+
+
+def test_a_place_reads_as_words():
+    print("naming the corner, temperature and supply of a figure")
+    assert datasheet.place_text("fast_hot temp=-20 vdd=3.6") == "the fast_hot process at -20 C and 3.6 V"
+    assert datasheet.place_text("slow_cold temp=85.0 vdd=3.0") == "the slow_cold process at 85 C and 3.0 V"
+    assert datasheet.place_text("tt") == "tt"

@@ -31,7 +31,7 @@ npn13G2, sg13_hv MOS, rppd and cap_cmim.
 ## Results
 
 Figures from the whole sign-off in a CI-style run (`bash .ci/run` with an empty HOME on a clean clone of commit
-e71710c). Both conveyors are the
+a45c096). Both conveyors are the
 extracted CC-CFA core (layout/cccfa.py, capacitance extracted by signoff); ptat_bias, tune_dac, vcm_ref, C1 and C2
 are simulated from their schematic netlists with estimated wire loads. signoff prints these as "on the schematic"
 because those three blocks have no layout, and the model rows as "configured", because the model bench is the
@@ -39,37 +39,38 @@ project's own command. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| centre, f0 at the nominal code | 4.75 to 5.25 MHz | 4.821 (code 5) | | | met |
-| gain_typical, peak gain | 0 to 6 dB | 3.86 | | | met |
-| gain_design (design gain 3.85 dB) | within 0.1 dB | +0.012 | | | met |
-| gain_spread | within 0.9 dB | +0.012 | -0.27 | +0.32 | met |
-| f0_lowest (code 0) | at most 3.5 MHz | 2.81 | 2.32 | 3.44 | met |
-| f0_highest (code 15) | at least 7 MHz | 8.52 | 7.08 | 10.32 | met |
-| code_step | at most 15% | 14.59 | 14.66 | 14.50 | met |
-| q_low, q_high | 1.1985 to 1.6215 | 1.378 to 1.403 | 1.363 to 1.384 | 1.406 to 1.434 | met |
-| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | 1.307 to 1.568 | | | met |
-| f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.38 to +0.64 | -1.53 to +0.81 | -1.36 to +0.54 | met |
-| thd, 20 mVpp at 5 MHz | at most -36 dBc | -33.4 (code 5) | -31.9 (code 8) | -34.6 (code 3) | pending |
-| thd_stretch | at most -42 dBc | -33.4 | -31.9 | -34.6 | stretch, missed |
-| HD2 and HD3 (printed, no own row) | | -33.6 and -48.6 | -32.0 and -46.0 | -34.7 and -51.0 | |
-| noise, 0.5 to 10 MHz | at most 200 uVrms | 162.8 | 139.6 | 190.9 | met |
+| centre, f0 at the nominal code | 4.75 to 5.25 MHz | 4.855 (code 5) | | | met |
+| gain_typical, peak gain | 0 to 6 dB | 3.88 | | | met |
+| gain_design (design gain 3.85 dB) | within 0.1 dB | +0.031 | | | met |
+| gain_spread | within 0.9 dB | +0.031 | -0.26 | +0.34 | met |
+| f0_lowest (code 0, highest of -20/85 C and 3.0/3.6 V) | at most 3.5 MHz | 2.83 | 2.33 | 3.484 | met |
+| f0_highest (code 15, lowest of -20/85 C and 3.0/3.6 V) | at least 7 MHz | 8.49 | 7.026 | 10.41 | met |
+| code_step | at most 15% | 14.81 | 14.88 | 14.72 | met |
+| code_step_ranges (project, -20/85 C, 3.0/3.6 V) | at most 15% | 14.83 | 14.89 | 14.78 | met |
+| q_low, q_high | 1.1985 to 1.6215 | 1.382 to 1.407 | 1.366 to 1.388 | 1.410 to 1.439 | met |
+| q_low_mismatch, q_high_mismatch (10 samples) | 1.1985 to 1.6215 | 1.278 to 1.435 | | | met |
+| f0_drift (-20/85 C, 3.0/3.6 V) | within 5% | -1.38 to +0.64 | -1.54 to +0.82 | -1.37 to +0.54 | met |
+| thd, 20 mVpp at 5 MHz | at most -36 dBc | -33.4 (code 5) | -31.8 (code 8) | -34.6 (code 3) | pending |
+| thd_stretch | at most -42 dBc | -33.4 | -31.8 | -34.6 | stretch, missed |
+| HD2 and HD3 (printed, no own row) | | -33.5 and -48.5 | -32.0 and -45.9 | -34.7 and -50.9 | |
+| noise, 0.5 to 10 MHz | at most 200 uVrms | 163.3 | 139.9 | 191.5 | met |
 | supply_current, code 15 | at most 0.5 mA | 0.302 | | | met |
-| selectivity | at least 12 dB | 14.3 | 14.6 | 14.7 | met |
+| selectivity | at least 12 dB | 14.4 | 14.6 | 14.8 | met |
 | step_settling | at most 2% | 0.08 | 0.07 | 0.09 | met |
 | cfa_overshoot | at most 15% | 0.00 | 0.00 | 0.00 | met |
-| startup_bias (after 1 ms ramp) | at least 0.1 uA | 2.57 | 1.97 | 3.41 | met |
+| startup_bias (after 1 ms ramp) | at least 0.1 uA | 2.58 | 1.97 | 3.42 | met |
 | startup_settling | at most 50 us | 0 | 0 | 0 | met |
-| startup_fast (project, after a 1 us ramp) | at most 50 us | 16.0 | 24.1 | 12.9 | met |
+| startup_fast (project, after a 1 us ramp) | at most 50 us | 15.9 | 23.8 | 12.8 | met |
 | startup_bias_level (project) | within 5% of the operating point | 0.00 | -0.02 | 0.00 | met |
-| startup_output (project) | at most 10 mV | 1.02 | 1.32 | 0.66 | met |
-| vcm_isolation (project) | at most 1% | 0.81 | 0.87 | 0.75 | met |
-| npn_vce (project) | at most 1.5 V | 1.344 | 1.463 | 1.393 | met |
-| offset_stretch (30 samples) | mean and 3 sigma within 15 mV | -19.2 to +17.9 mV (mean and 3 sigma, all 30 samples) | | | stretch, missed |
-| f0_lowest_mismatch (project, 10 samples) | at most 3.5 MHz | | | 3.04 to 3.71, 7 outside | pending, out of reach |
-| f0_highest_mismatch (project, 10 samples) | at least 7 MHz | | 6.26 to 7.58, 1 outside | | pending, out of reach |
-| model_f0, worst of codes 0, nominal and 15 | within 3% | +2.30 | +2.38 | +2.32 | met |
+| startup_output (project) | at most 10 mV | 1.03 | 1.33 | 0.67 | met |
+| vcm_isolation (project) | at most 1% | 0.81 | 0.89 | 0.75 | met |
+| npn_vce (project) | at most 1.5 V | 1.344 | 1.462 | 1.392 | met |
+| offset_stretch (30 samples) | mean and 3 sigma within 15 mV | -14.9 to +16.7 mV (mean and 3 sigma, all 30 samples) | | | stretch, missed |
+| f0_lowest_mismatch (project, 10 samples) | at most 3.5 MHz | | | 3.18 to 3.67, 7 outside | pending, out of reach |
+| f0_highest_mismatch (project, 10 samples) | at least 7 MHz | | 6.58 to 7.64, 2 outside | | pending, out of reach |
+| model_f0, worst of codes 0, nominal and 15 | within 3% | +2.32 | +2.41 | +2.34 | met |
 | model_alpha (project) | 1.425 to 1.575 | 1.499 | 1.499 | 1.500 | met |
-| model_q (project), worst of codes 0, nominal and 15 | within 5% | +1.66 | +1.24 | +2.57 | met |
+| model_q (project), worst of codes 0, nominal and 15 | within 5% | +1.72 | +1.30 | +2.65 | met |
 
 The core alone (`signoff run signoff/cccfa.toml`, same CI run) passes drc, lvs and pex, and its x-terminal law
 holds within 2.9 to 4.8% of VT/2IB at codes 0 and 15 at every corner. doc/matching.rst gives the spread of 30
@@ -84,9 +85,8 @@ The planted layout fault (`tests/faults/zd_detour.patch`) places the lane of the
 west edge of the npn array, so its tracks in bands r5 and r6 cross the whole array, and leaves a stub of the line
 running round the south of the core on Metal2 and Metal3. The core still passes DRC and LVS, but zd extracts at
 53.8 fF instead of 13.4 fF and the lower z-mirror pole lifts Q. q_high catches it at fast_hot, where q_max rises
-from 1.434 to 1.676 (`signoff sim signoff/elltune.toml codes --corner fast_hot --samples 0` on the clean and the
-patched core, commit aa2f4f1). At tt and slow_cold it reads 1.596 and 1.548, inside the limit, so the catch rests
-on fast_hot alone.
+from 1.439 to 1.685 (CI-style run of commit a45c096). At tt and slow_cold it reads 1.603 and 1.554, inside the
+limit, so the catch rests on fast_hot alone.
 
 The Verilog-A model (model/cccfa.va, model/README.rst) keeps the core's class-AB loop with the x law
 4 kloop IB sinh(v/2VT), the copy and z-mirror lags and lags on y and x. The model bench (benches/model.py) measures
@@ -195,30 +195,31 @@ stack budget (doc/stack_budget.rst) shows how the loop fits 3.0 V at -20 C.
 
 ## Bench CPU time
 
-Time of each bench run in the CI-style run of commit e71710c, from the times its deck and log were written (the
+Time of each bench run in the CI-style run of commit a45c096, from the times its deck and log were written (the
 model bench from its command log). Up to eight single-threaded ngspice runs shared the 8 cores and nothing else
-ran beside them. Every whole-filter bench simulates the extracted core. The whole run took 16 minutes of wall
-time, of which the spec check took 12.2 (730 s) and the three planted faults 3.3 (200 s). It ended SIGNOFF OPEN,
-with every failing item in the pending list, the three faults caught and 350 unit tests passed. The run of commit
-635e01a gave the same figures in 20 minutes. `make typ` took 3 min 12 s on a fresh clone of commit e71710c, with one
-ngspice run on one core beside a `make datasheet` of about 10 s, and `make tune CODE=9` ran on the same clone.
+ran beside them. Every whole-filter bench simulates the extracted core. The whole run took 27.6 minutes of wall
+time, of which the spec check took 21.9 (1314 s) and the three planted faults 4.9 (293 s). It ended SIGNOFF OPEN,
+with every failing item in the pending list, the three faults caught and 350 unit tests passed. The codes bench
+runs at each corner's four temperature and supply ends as well, because the locked f0_lowest and f0_highest rows
+hold over them. `make typ` took 4 min 46 s on a fresh clone of commit a45c096, with one ngspice run on one core
+beside a `make datasheet` and a unit test run for part of it, and `make tune CODE=9` ran on the same clone in 13 s.
 
 | Bench | Median seconds a run | Runs in CI |
 |---|---|---|
-| codes | 86 | 3 corners and 10 mismatch samples, and 3 more for the planted layout fault (median 93) |
-| drift | 34 | 12 |
-| thd | 228 | 3 |
-| tran | 148 | 3 |
-| step | 113 | 3 |
-| cfa_step | 43 | 3 |
-| noise | 29 | 3 |
-| supply | 24 | 1 |
-| offset | 6 | 30 |
-| startup | 67 | 3, and 3 more for the planted start-up fault (median 57) |
-| soa | 132 | 3 |
-| startup_fast | 72 | 3 |
-| edge | 13 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
-| model | 107 | 3, and 3 more for the planted model fault |
+| codes | 165 | 3 corners, their 12 temperature and supply ends and 10 mismatch samples, and 3 more for the planted layout fault (median 137) |
+| drift | 57 | 12 |
+| thd | 323 | 3 |
+| tran | 263 | 3 |
+| step | 151 | 3 |
+| cfa_step | 63 | 3 |
+| noise | 43 | 3 |
+| supply | 46 | 1 |
+| offset | 9 | 30 |
+| startup | 76 | 3, and 3 more for the planted start-up fault (median 65) |
+| soa | 170 | 3 |
+| startup_fast | 87 | 3 |
+| edge | 17 | 20 (10 mismatch samples at fast_hot and at slow_cold) |
+| model | 132 | 3, and 3 more for the planted model fault (median 156) |
 
 The transient benches start from the operating point, with their tones and steps near t = 0, and force 2 ns steps
 only in the window that they measure. The 1 ms supply ramps of startup and soa take 500 ns steps, under 2 mV of
