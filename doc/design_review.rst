@@ -128,7 +128,7 @@ the run that covers it. Rows still open are listed in the pending file.
    * - F2
      - Q is 1.47 to 1.49 at every corner against the 1.41 centre, so mismatch leaves through the top.
      - costs q_high_mismatch
-     - C1/C2 trimmed to 0.58 on the extracted core, so that Q at tt and the nominal code is 1.40. The design gain
+     - C1/C2 trimmed to 0.58 on the extracted core, so that Q at tt and the nominal code is 1.41. The design gain
        is taken from the same run.
      - q_low, q_high and both q mismatch rows, on the extracted core
    * - F3

@@ -163,7 +163,7 @@ source resistance Rs in series with x2, Rx2' = Rx2 + Rs and
     w0 = alpha / sqrt(C1 C2 Rx1 Rx2'),  Q = alpha sqrt(C1 Rx1 / (C2 Rx2')),  peak gain = alpha Rx1 / Rx2'
 
 Each conveyor's z mirrors have alpha = 3/2, and C1/C2 = 0.58 at C1 C2 = 22.8 pF^2 sets the first-order Q near 1.08.
-The excess phase of the drawn core's z path lifts it to 1.40 at tt and the nominal code on the extracted core. The
+The excess phase of the drawn core's z path lifts it to 1.41 at tt and the nominal code on the extracted core. The
 stack budget (doc/stack_budget.rst) shows how the loop fits 3.0 V at -20 C.
 
 ### Changes from the published CC-CFA
